@@ -1,0 +1,228 @@
+Tokap calibrate bench: whole circuit from a supply ramp to done, then Ceq at 10 kHz
+
+.include $ROOT/circuits/tokap_top.spice
+
+* One transient on one sample: power-up, calibration, idle, and then Ceq at 10 kHz.
+* For Ceq the bench closes the reset switch (its own access to t), holds cp stiff, and
+* drives a 10 kHz sine at vrst; Y = I/V at t, less the real branch through R. It does so
+* with the code found, then with codes 15 and 16 forced, for the untrimmed figure.
+
+* supply ramp, with separate ammeters for the core and the calibration domain
+vsup sup 0 pwl(0 0 0.2u 0 1.2u {vdd})
+rsup sup rail 0.2
+crail rail 0 10n
+vcore rail vdd_core 0
+vcal rail vdd_cal 0
+
+* reference current, from the core rail
+iiref vdd_core iref 10u
+
+* 10 MHz clock, 1 ns edges through 100 Ohm, held low from 44 us for the Ceq sweep
+vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
+rclk clk_src clk 100
+sclk clk 0 clk_stop 0 bench_switch
+vclk_stop clk_stop 0 pwl(0 0 44u 0 44.01u 1)
+.model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* enable after the supply, logic reset released before it
+ven en_src 0 pwl(0 0 2u 0 2.002u {vdd})
+ren en_src en 100
+vrstn rstn_src 0 pwl(0 0 1.5u 0 1.502u {vdd})
+rrstn rstn_src rstn 100
+crstn rstn 0 5f
+
+* reset level, moved to the idle level of t and given a 20 mV sine for the Ceq sweep;
+* the vrst ammeter sits at the pin
+vvrst vrst_dc 0 pwl(0 0.6 44u 0.6 45u 0.85)
+vsine vrst_src vrst_dc sin(0 20m 10k 50u)
+rvrst vrst_src vrst_dec 20
+cvrst vrst_dec 0 1n
+vamr vrst_dec vrst 0
+vvthr vthr_src 0 0.937
+rvthr vthr_src vthr 1k
+cvthr vthr 0 10p
+
+* charge pump held at its DC level, stiff so that C2 drops out of the Ceq sweep
+vcp cp_src 0 0.85
+rcpin cp_src cp 10
+cvco vctrl 0 50f
+
+* device under test
+xtop vdd_core vdd_cal 0 iref clk en vrst vthr cp vctrl done trim0 trim1 trim2 trim3 trim4
++ gclk cmp l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 l_cal l_hold l_rst l_az l_steer l_strobe
++ l_iso l_done tokap_top
+
+* calibration logic in Icarus through bridges with set delays
+aadc [gclk rstn en cmp] [d_clk d_rstn d_en d_cmp] bridge_in
+.model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+alogic [d_clk d_rstn d_en d_cmp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_hold d_rst d_az d_steer d_strobe d_iso d_done] tokap_cal
+.model tokap_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tokap_cal"]
+adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_hold d_rst d_az d_steer d_strobe d_iso d_done]
++ [g_t4 g_t3 g_t2 g_t1 g_t0 g_cal g_hold g_rst g_az g_steer g_strobe g_iso g_done] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
+
+* logic outputs, or the fixed levels of the AC runs
+.subckt pick from to force level
+sl from to force 0 bench_switch_open
+sf level to force 0 bench_switch
+.ends
+.model bench_switch_open sw vt=0.5 vh=0.1 ron=1e12 roff=1
+
+* forced levels: rst from 45 us, code 15 from 160 us, code 16 from 280 us
+vforce_rst force_rst 0 pwl(0 0 45u 0 45.01u 1)
+vforce_code force_code 0 pwl(0 0 160u 0 160.01u 1)
+vhigh high 0 {vdd}
+vcode_hi code_hi 0 pwl(0 0 280u 0 280.01u {vdd})
+vcode_lo code_lo 0 pwl(0 {vdd} 280u {vdd} 280.01u 0)
+xp4 g_t4 l_trim4 force_code code_hi pick
+xp3 g_t3 l_trim3 force_code code_lo pick
+xp2 g_t2 l_trim2 force_code code_lo pick
+xp1 g_t1 l_trim1 force_code code_lo pick
+xp0 g_t0 l_trim0 force_code code_lo pick
+rpcal g_cal l_cal 1
+rphold g_hold l_hold 1
+xprst g_rst l_rst force_rst high pick
+rpaz g_az l_az 1
+rpsteer g_steer l_steer 1
+rpstrobe g_strobe l_strobe 1
+rpiso g_iso l_iso 1
+rpdone g_done l_done 1
+
+* readback loads
+cdone done 0 20f
+ct0 trim0 0 20f
+ct1 trim1 0 20f
+ct2 trim2 0 20f
+ct3 trim3 0 20f
+ct4 trim4 0 20f
+
+.control
+save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.t) v(xtop.a)
++ v(xtop.vcm) v(xtop.steer) v(xtop.az) v(xtop.strobe) v(xtop.rst) v(xtop.hold)
++ i(vcore) i(vcal) i(vamr)
++ @m.xtop.xcmul.xs3p1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcmul.xs3n1.msky130_fd_pr__nfet_01v8[id]
+tran 50n 400u
+
+* half-supply level for edges
+let vhalf = 0.5*v(en)[length(v(en))-1]
+
+* time to done
+meas tran t_en when v(en)=$&vhalf rise=1
+meas tran t_done when v(done)=$&vhalf rise=1
+let tcal_us = (t_done - t_en)*1e6
+echo "tcal_us = $&tcal_us"
+
+* code found
+meas tran v_b0 find v(trim0) at=43u
+meas tran v_b1 find v(trim1) at=43u
+meas tran v_b2 find v(trim2) at=43u
+meas tran v_b3 find v(trim3) at=43u
+meas tran v_b4 find v(trim4) at=43u
+let bit0 = v_b0 gt vhalf
+let bit1 = v_b1 gt vhalf
+let bit2 = v_b2 gt vhalf
+let bit3 = v_b3 gt vhalf
+let bit4 = v_b4 gt vhalf
+let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4
+echo "code = $&code"
+
+* idle currents, 2 us after done with the clock still running
+let t_idle0 = t_done + 1.5u
+let t_idle1 = t_done + 3.5u
+meas tran i_core avg i(vcore) from=$&t_idle0 to=$&t_idle1
+meas tran i_cal avg i(vcal) from=$&t_idle0 to=$&t_idle1
+let idd_idle_ua = (i_core + i_cal)*1e6
+let ical_idle_ua = i_cal*1e6
+echo "idd_idle_ua = $&idd_idle_ua"
+echo "ical_idle_ua = $&ical_idle_ua"
+
+* last trial: timing from its strobe
+meas tran t_strobe5 when v(xtop.strobe)=$&vhalf rise=5
+meas tran t_steer5 when v(xtop.steer)=$&vhalf fall=5
+meas tran t_az5 when v(xtop.az)=$&vhalf fall=5
+meas tran t_rst5 when v(xtop.rst)=$&vhalf fall=5
+meas tran t_steer_on5 when v(xtop.steer)=$&vhalf rise=5
+
+* t just before and after the ramp stops, and at the strobe
+let t_before = t_steer5 - 2n
+let t_after = t_steer5 + 150n
+meas tran t_ramp_end_v find v(xtop.t) at=$&t_before
+meas tran t_stopped_v find v(xtop.t) at=$&t_after
+meas tran t_strobe_v find v(xtop.t) at=t_strobe5
+echo "t_ramp_end_v = $&t_ramp_end_v"
+echo "t_stopped_v = $&t_stopped_v"
+echo "t_strobe_v = $&t_strobe_v"
+
+* residual offset after auto-zero: reset-pin current in the reconnect cycle
+let t_rc0 = t_az5 + 20n
+let t_rc1 = t_rst5 - 5n
+meas tran i_resid avg i(vamr) from=$&t_rc0 to=$&t_rc1
+let resid_offset_na = i_resid*1e9
+echo "resid_offset_na = $&resid_offset_na"
+
+* a against vcm at the copier's sample instant, and vcm's droop over the trials
+meas tran a_at_az find v(xtop.a) at=t_az5
+meas tran vcm_at_az find v(xtop.vcm) at=t_az5
+let a_resid_mv = (a_at_az - vcm_at_az)*1e3
+echo "a_resid_mv = $&a_resid_mv"
+let t_first = t_en + 1u
+meas tran vcm_start find v(xtop.vcm) at=$&t_first
+meas tran vcm_min min v(xtop.vcm) from=$&t_first to=t_done
+let vcm_droop_mv = (vcm_start - vcm_min)*1e3
+echo "vcm_droop_mv = $&vcm_droop_mv"
+
+* class-A margin of the last stage over the last ramp
+let t_rq = t_steer_on5 - 20n
+meas tran ip_bias find @m.xtop.xcmul.xs3p1.msky130_fd_pr__pfet_01v8_lvt[id] at=$&t_rq
+meas tran in_bias find @m.xtop.xcmul.xs3n1.msky130_fd_pr__nfet_01v8[id] at=$&t_rq
+meas tran ip_min min @m.xtop.xcmul.xs3p1.msky130_fd_pr__pfet_01v8_lvt[id] from=t_steer_on5 to=t_steer5
+meas tran in_min min @m.xtop.xcmul.xs3n1.msky130_fd_pr__nfet_01v8[id] from=t_steer_on5 to=t_steer5
+let margin_p = 100*abs(ip_min/ip_bias)
+let margin_n = 100*abs(in_min/in_bias)
+let class_a_margin_pct = margin_p
+if margin_n lt margin_p
+  let class_a_margin_pct = margin_n
+end
+echo "class_a_margin_pct = $&class_a_margin_pct"
+
+* Ceq at 10 kHz over one period of each segment, means removed before the products
+let omega = 2*pi*1e4
+let seg = 0
+let ceq_found = 0
+let ceq_15 = 0
+let ceq_16 = 0
+while seg lt 3
+  let t0 = 60u + seg*120u
+  let t1 = t0 + 100u
+  meas tran v_mean avg v(xtop.t) from=$&t0 to=$&t1
+  meas tran i_mean avg i(vamr) from=$&t0 to=$&t1
+  let vs = (v(xtop.t) - v_mean)*sin(omega*time)
+  let vc = (v(xtop.t) - v_mean)*cos(omega*time)
+  let is = (i(vamr) - i_mean)*sin(omega*time)
+  let ic = (i(vamr) - i_mean)*cos(omega*time)
+  meas tran a_v integ vs from=$&t0 to=$&t1
+  meas tran b_v integ vc from=$&t0 to=$&t1
+  meas tran a_i integ is from=$&t0 to=$&t1
+  meas tran b_i integ ic from=$&t0 to=$&t1
+  let cx = (b_i*a_v - a_i*b_v)/(a_v^2 + b_v^2)/omega*1e12
+  if seg eq 0
+    let ceq_found = cx
+  end
+  if seg eq 1
+    let ceq_15 = cx
+  end
+  if seg eq 2
+    let ceq_16 = cx
+  end
+  let seg = seg + 1
+end
+
+let ceq_err_signed_pct = 100*(ceq_found/420 - 1)
+let ceq_err_pct = abs(ceq_err_signed_pct)
+let ceq_untrim_pct = 100*((ceq_15 + ceq_16)/2/420 - 1)
+echo "ceq_10khz_pf = $&ceq_found"
+echo "ceq_err_signed_pct = $&ceq_err_signed_pct"
+echo "ceq_err_pct = $&ceq_err_pct"
+echo "ceq_untrim_pct = $&ceq_untrim_pct"
+.endc
+.end

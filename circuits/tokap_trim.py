@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Trim array netlist writer"""
+
+import pathlib
+
+DIODE_WIDTH_UM = 12.0
+K3_STEP = 3 * 0.44 / 31
+BITS = 5
+SPLIT_WIDTH_UM = 4.1
+
+
+def device(name, drain, gate, source, bulk, model, width, length):
+    area = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
+            f"w={width:g} l={length:g} ad={area:.4g} as={area:.4g} "
+            f"pd={perimeter:.4g} ps={perimeter:.4g}")
+
+
+def bit_lines(bit):
+    width = round(DIODE_WIDTH_UM * K3_STEP * 2 ** bit, 3)
+    pieces = max(1, round(width / SPLIT_WIDTH_UM))
+    piece = round(width / pieces, 3)
+    lines = [f"* bit {bit}, {width:g} um against the {DIODE_WIDTH_UM:g} um stage-3 diodes"]
+    for index in range(pieces):
+        tag = "" if pieces == 1 else chr(ord("a") + index)
+        lines += [
+            device(f"xp{bit}{tag}", f"tp{bit}", "g3p", "vdd", "vdd", "pfet_01v8_lvt", piece, 0.5),
+            device(f"xpc{bit}{tag}", "vx", f"pg{bit}", f"tp{bit}", "vdd", "pfet_01v8_lvt", 2 * piece, 1),
+            device(f"xn{bit}{tag}", f"tn{bit}", "g3n", "vss", "vss", "nfet_01v8", piece, 1),
+            device(f"xnc{bit}{tag}", "vx", f"ng{bit}", f"tn{bit}", "vss", "nfet_01v8", piece, 2),
+        ]
+    lines += [
+        f"* bit {bit} cascode gate switches",
+        device(f"xin{bit}", f"bb{bit}", f"b{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15),
+        device(f"xip{bit}", f"bb{bit}", f"b{bit}", "vdd", "vdd", "pfet_01v8", 0.84, 0.15),
+        device(f"xgn{bit}", "ncas", f"b{bit}", f"ng{bit}", "vss", "nfet_01v8", 0.42, 0.15),
+        device(f"xgnp{bit}", "ncas", f"bb{bit}", f"ng{bit}", "vdd", "pfet_01v8", 0.84, 0.15),
+        device(f"xgno{bit}", f"ng{bit}", f"bb{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.15),
+        device(f"xgp{bit}", "pcas", f"b{bit}", f"pg{bit}", "vss", "nfet_01v8", 0.42, 0.15),
+        device(f"xgpp{bit}", "pcas", f"bb{bit}", f"pg{bit}", "vdd", "pfet_01v8", 0.84, 0.15),
+        device(f"xgpo{bit}", f"pg{bit}", f"b{bit}", "vdd", "vdd", "pfet_01v8", 0.84, 0.15),
+        f"cwg{bit} ng{bit} vss 2f",
+        f"cwp{bit} pg{bit} vss 2f",
+        "",
+    ]
+    return lines
+
+
+def netlist():
+    lines = [
+        "* Tokap trim array",
+        "* Written by circuits/tokap_trim.py; edit the script, not this file.",
+        "* Binary slices of the last stage, n and p together, switched at their cascode gates",
+        "* so that the bottom devices keep loading g3n and g3p whatever the code.",
+        "",
+        ".subckt tokap_trim vdd vss vx g3n g3p ncas pcas b0 b1 b2 b3 b4",
+        "",
+    ]
+    for bit in range(BITS):
+        lines += bit_lines(bit)
+    lines += ["* wire load", "cwx vx vss 30f", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    target = pathlib.Path(__file__).with_name("tokap_trim.spice")
+    target.write_text(netlist())
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+# Tokap Python model

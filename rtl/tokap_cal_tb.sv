@@ -1,0 +1,523 @@
+`timescale 1ns/1ps
+
+// Tokap calibration logic testbench
+
+module tokap_cal_tb;
+
+    // Sequence lengths
+    localparam int SYNC_CYCLES = 2;
+    localparam int START_CYCLES = 8;
+    localparam int HOLD_CYCLES = 2;
+    localparam int SETTLE_CYCLES = 6;
+    localparam int AZ_CYCLES = 8;
+    localparam int RECONNECT_CYCLES = 1;
+    localparam int RAMP_CYCLES = 52;
+    localparam int STOP_CYCLES = 2;
+    localparam int STROBE_CYCLES = 1;
+    localparam int TRIAL_STEPS = 7;
+    localparam int DONE_WATCH_CYCLES = 20;
+    localparam int RESET_WATCH_CYCLES = 100;
+    localparam int MAX_PRINTED = 30;
+    localparam real PERIOD_NS = 100.0;
+
+    // Capacitance stand-in
+    localparam real CEQ_BASE_PF = 331.0;
+    localparam real CEQ_STEP_PF = 5.75;
+    localparam real TARGET_PF = 420.0;
+
+    logic clk_free = 1'b0;
+    logic clk_drive;
+    logic gate_latched;
+    logic gate_bypassed = 1'b0;
+    logic clk;
+    logic rst_n;
+    logic en;
+    logic cmp;
+    logic [4:0] trim;
+    logic cal;
+    logic hold;
+    logic rst;
+    logic az;
+    logic steer;
+    logic strobe;
+    logic iso;
+    logic done;
+
+    bit reset_test = 1'b0;
+    bit watching = 1'b0;
+    int failures = 0;
+    int seed = 20261223;
+    int cycle_number;
+    int stop_cycle;
+    real offset_pf = 0.0;
+    real node = 0.0;
+    realtime release_time;
+    realtime done_time;
+    logic [12:0] unknown_seen = '0;
+
+    tokap_cal dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .en(en),
+        .cmp(cmp),
+        .trim(trim),
+        .cal(cal),
+        .hold(hold),
+        .rst(rst),
+        .az(az),
+        .steer(steer),
+        .strobe(strobe),
+        .iso(iso),
+        .done(done)
+    );
+
+    // Run the free clock
+    always #(PERIOD_NS / 2) clk_free = ~clk_free;
+
+    // Gate the clock once done
+    // Behavioural stand-in for the dlclkp cell outside the logic, with GATE
+    // tied to not done, so that the bench sees the stopped clock of the chip.
+    always @(clk_free or done)
+        if (!clk_free) gate_latched = !done;
+
+    assign clk = reset_test ? clk_drive
+               : gate_bypassed ? clk_free
+               : clk_free & gate_latched;
+
+    // Model the trial capacitance
+    function automatic real ceq_pf(input int code);
+        return CEQ_BASE_PF + code * CEQ_STEP_PF + offset_pf;
+    endfunction
+
+    function automatic int best_code();
+        for (int code = 31; code >= 0; code--)
+            if (ceq_pf(code) < TARGET_PF) return code;
+        return 0;
+    endfunction
+
+    // Integrate the ramp mid-cycle
+    // The node is kept in units of the charge that the ramp puts on 420 pF
+    // in one cycle, so the threshold is the ramp's cycle count.
+    always @(negedge clk_free)
+        if (!reset_test) begin
+            if (!en || rst) node = 0.0;
+            else if (steer) node = node + TARGET_PF / ceq_pf(trim);
+        end
+
+    // Drive the comparator
+    // cmp is only valid around the edge that ends the strobe cycle, so it is
+    // random in every other cycle to catch a sample taken on the wrong edge.
+    always @(posedge clk_free)
+        if (!reset_test) begin
+            #10;
+            if (strobe) cmp = node > RAMP_CYCLES;
+            else cmp = $random(seed) & 1;
+        end
+
+    // Pack outputs
+    function automatic logic [7:0] flags(input logic want_cal, want_rst, want_hold, want_az,
+                                         want_steer, want_strobe, want_iso, want_done);
+        return {want_cal, want_rst, want_hold, want_az, want_steer, want_strobe, want_iso,
+                want_done};
+    endfunction
+
+    function automatic logic [12:0] outputs_now();
+        return {trim, cal, rst, hold, az, steer, strobe, iso, done};
+    endfunction
+
+    // Describe the steps of a trial
+    function automatic string step_name(input int index);
+        case (index)
+            0: return "hold";
+            1: return "settle";
+            2: return "auto-zero";
+            3: return "reconnect";
+            4: return "ramp";
+            5: return "stop";
+            default: return "strobe";
+        endcase
+    endfunction
+
+    function automatic int step_cycles(input int index);
+        case (index)
+            0: return HOLD_CYCLES;
+            1: return SETTLE_CYCLES;
+            2: return AZ_CYCLES;
+            3: return RECONNECT_CYCLES;
+            4: return RAMP_CYCLES;
+            5: return STOP_CYCLES;
+            default: return STROBE_CYCLES;
+        endcase
+    endfunction
+
+    function automatic logic [7:0] step_flags(input int index);
+        case (index)
+            0: return flags(1, 1, 1, 0, 0, 0, 1, 0);
+            1: return flags(1, 1, 0, 0, 0, 0, 1, 0);
+            2: return flags(1, 1, 0, 1, 0, 0, 1, 0);
+            3: return flags(1, 1, 0, 0, 0, 0, 1, 0);
+            4: return flags(1, 0, 0, 0, 1, 0, 1, 0);
+            5: return flags(1, 0, 0, 0, 0, 0, 1, 0);
+            default: return flags(1, 0, 0, 0, 0, 1, 1, 0);
+        endcase
+    endfunction
+
+    // Find the cycle of a step
+    function automatic int cycle_in_trial(input int trial, input int step, input int cycle);
+        int number;
+        number = SYNC_CYCLES + START_CYCLES;
+        for (int index = 0; index < TRIAL_STEPS; index++)
+            number = number + trial * step_cycles(index);
+        for (int index = 0; index < step; index++)
+            number = number + step_cycles(index);
+        return number + cycle + 1;
+    endfunction
+
+    // Record a failure
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= MAX_PRINTED) $display("FAIL %.1f ns: %s", $realtime, message);
+        else if (failures == MAX_PRINTED + 1) $display("further failures are counted only");
+    endtask
+
+    // Compare outputs now
+    task automatic check_now(input string where, input logic [4:0] want_trim,
+                             input logic [7:0] want_flags);
+        logic [12:0] now;
+        now = outputs_now();
+        if (now !== {want_trim, want_flags})
+            fail($sformatf("%s: trim %b flags %b, expected trim %b flags %b", where,
+                           now[12:8], now[7:0], want_trim, want_flags));
+    endtask
+
+    task automatic check_cleared(input string where);
+        check_now({where, ", cleared"}, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+    endtask
+
+    // Compare outputs over a step
+    task automatic expect_step(input string label, input string name, input int cycles,
+                               input logic [4:0] want_trim, input logic [7:0] want_flags);
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            @(negedge clk_free);
+            cycle_number++;
+            check_now($sformatf("%s, %s, cycle %0d", label, name, cycle_number), want_trim,
+                      want_flags);
+            if (cycle_number == stop_cycle) return;
+        end
+    endtask
+
+    // Follow a search from its release
+    // The release (en or rst_n rising) must lie between two clock edges. The
+    // search is followed up to cycle stop_at, counted from the first edge that
+    // sees the release, or to the end when stop_at is zero.
+    task automatic follow_search(input string label, input int stop_at);
+        int kept;
+        int trial_code;
+        int expected;
+
+        expected = best_code();
+        done_time = -1.0;
+        cycle_number = 0;
+        stop_cycle = stop_at;
+        @(posedge clk_free);
+
+        expect_step(label, "synchroniser", SYNC_CYCLES, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+        if (cycle_number == stop_cycle) return;
+        expect_step(label, "start", START_CYCLES, 5'd0, flags(1, 1, 1, 0, 0, 0, 1, 0));
+        if (cycle_number == stop_cycle) return;
+
+        kept = 0;
+        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+            trial_code = kept | (1 << bit_index);
+            for (int step = 0; step < TRIAL_STEPS; step++) begin
+                expect_step(label, $sformatf("bit %0d %s", bit_index, step_name(step)),
+                            step_cycles(step), trial_code, step_flags(step));
+                if (cycle_number == stop_cycle) return;
+            end
+            if (ceq_pf(trial_code) < TARGET_PF) kept = trial_code;
+        end
+
+        expect_step(label, "done", DONE_WATCH_CYCLES, kept, flags(0, 0, 0, 0, 0, 0, 0, 1));
+        if (kept != expected)
+            fail($sformatf("%s: search trace ends at %0d, largest code below target is %0d",
+                           label, kept, expected));
+        if (trim !== expected)
+            fail($sformatf("%s: final code %b, expected %0d", label, trim, expected));
+        if (done_time < 0.0) fail($sformatf("%s: done never rose", label));
+        $display("%s: code %0d (expected %0d), Ceq %.1f pF, done %.2f us after release", label,
+                 trim, expected, ceq_pf(expected), (done_time - release_time) / 1000.0);
+    endtask
+
+    task automatic check_search(input string label, input int stop_at);
+        follow_search(label, stop_at);
+        stop_cycle = 0;
+    endtask
+
+    always @(posedge done) done_time = $realtime;
+
+    // Step to a point within a cycle
+    task automatic after_edge(input real delay_ns);
+        @(posedge clk_free);
+        #(delay_ns);
+    endtask
+
+    // Place the target on a code
+    // The code's capacitance lands between 10% and 90% of a step below 420 pF.
+    task automatic aim_at(input int code);
+        real fraction;
+        fraction = 0.1 + 0.8 * ($random(seed) & 16'hffff) / 65536.0;
+        offset_pf = TARGET_PF - CEQ_BASE_PF - (code + fraction) * CEQ_STEP_PF;
+    endtask
+
+    // Power down and start again
+    task automatic restart(input string label);
+        after_edge(20);
+        en = 1'b0;
+        #1 check_cleared({label, ", en falling"});
+        expect_step(label, "en low", 3, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+        after_edge(20);
+        en = 1'b1;
+        release_time = $realtime;
+        check_search(label, 0);
+    endtask
+
+    task automatic run_code(input int code);
+        aim_at(code);
+        restart($sformatf("code_%0d", code));
+    endtask
+
+    // Run the functional cases
+    task automatic functional_cases();
+        int first_code;
+        int stop_at;
+        int reached;
+        string name;
+
+        $display("flags are cal rst hold az steer strobe iso done");
+
+        // Hold en high before reset releases
+        rst_n = 1'b0;
+        en = 1'b1;
+        cmp = 1'b0;
+        aim_at(16);
+        #1 check_cleared("en before rst_n");
+        expect_step("en before rst_n", "reset", 5, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+        after_edge(20);
+        rst_n = 1'b1;
+        release_time = $realtime;
+        check_search("en_before_rst_n", 0);
+
+        // Sweep target codes
+        run_code(0);
+        run_code(31);
+        run_code(15);
+        run_code(16);
+        run_code(21);
+        run_code(10);
+        run_code(1);
+        run_code(30);
+
+        offset_pf = TARGET_PF - CEQ_BASE_PF + 3.0;
+        restart("pinned_low");
+        offset_pf = TARGET_PF - CEQ_BASE_PF - 31 * CEQ_STEP_PF - 12.0;
+        restart("pinned_high");
+
+        for (int draw = 0; draw < 6; draw++) begin
+            offset_pf = 90.0 * (($random(seed) & 16'hffff) / 32768.0 - 1.0);
+            restart($sformatf("random_%0d", draw));
+        end
+
+        // Keep the clock running after done
+        gate_bypassed = 1'b1;
+        run_code(7);
+        gate_bypassed = 1'b0;
+
+        // Pulse en high within one cycle
+        aim_at(12);
+        after_edge(20);
+        en = 1'b0;
+        expect_step("short en", "en low", 3, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+        after_edge(20);
+        en = 1'b1;
+        #1 check_cleared("short en between edges, en high");
+        #30 en = 1'b0;
+        #1 check_cleared("short en between edges, en low again");
+        expect_step("short en between edges", "after pulse", 4, 5'd0,
+                    flags(0, 0, 0, 0, 0, 0, 1, 0));
+        after_edge(80);
+        en = 1'b1;
+        #40 en = 1'b0;
+        #1 check_cleared("short en across an edge, en low again");
+        expect_step("short en across an edge", "after pulse", 4, 5'd0,
+                    flags(0, 0, 0, 0, 0, 0, 1, 0));
+        after_edge(20);
+        en = 1'b1;
+        release_time = $realtime;
+        check_search("after_short_en", 0);
+
+        // Glitch en low during a trial
+        aim_at(19);
+        after_edge(20);
+        en = 1'b0;
+        expect_step("glitch", "en low", 3, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+        after_edge(20);
+        en = 1'b1;
+        release_time = $realtime;
+        check_search("glitch_between_edges", cycle_in_trial(1, 4, 20));
+        #10 en = 1'b0;
+        #1 check_cleared("glitch between edges, en low");
+        #19 en = 1'b1;
+        release_time = $realtime;
+        $display("glitch_between_edges: 20 ns low in the ramp of bit 3 at cycle %0d", cycle_number);
+        check_search("restart_after_glitch", cycle_in_trial(3, 2, 3));
+        #40 en = 1'b0;
+        #1 check_cleared("glitch across an edge, en low");
+        #29 en = 1'b1;
+        release_time = $realtime;
+        $display("restart_after_glitch: 30 ns low across an edge in auto-zero of bit 1 at cycle %0d",
+                 cycle_number);
+        check_search("restart_after_edge_glitch", 0);
+
+        // Pulse rst_n after done
+        first_code = trim;
+        #10 rst_n = 1'b0;
+        #1 check_cleared("short rst_n after done");
+        #19 rst_n = 1'b1;
+        release_time = $realtime;
+        check_search("rst_n_short_after_done", 0);
+        if (trim !== first_code)
+            fail($sformatf("short rst_n after done: code %b, before %0d", trim, first_code));
+        after_edge(20);
+        rst_n = 1'b0;
+        #1 check_cleared("long rst_n after done");
+        expect_step("long rst_n after done", "reset", 3, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+        after_edge(20);
+        rst_n = 1'b1;
+        release_time = $realtime;
+        check_search("rst_n_long_after_done", 0);
+        if (trim !== first_code)
+            fail($sformatf("long rst_n after done: code %b, before %0d", trim, first_code));
+
+        // Drop en in each step of a trial
+        for (int step = 0; step < TRIAL_STEPS; step++) begin
+            name = step_name(step);
+            aim_at(3 + 4 * step);
+            after_edge(20);
+            en = 1'b0;
+            expect_step("en falling", "en low", 3, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+            after_edge(20);
+            en = 1'b1;
+            release_time = $realtime;
+            stop_at = cycle_in_trial(step % 5, step, step_cycles(step) / 2);
+            check_search($sformatf("en_falling_in_%s", name), stop_at);
+            reached = cycle_number;
+            #10 en = 1'b0;
+            #1 check_cleared($sformatf("en falling in %s of bit %0d", name, 4 - step % 5));
+            expect_step($sformatf("en falling in %s", name), "en low", 3, 5'd0,
+                        flags(0, 0, 0, 0, 0, 0, 1, 0));
+            if (reached != stop_at)
+                fail($sformatf("en falling in %s: stop point not reached", name));
+            $display("en_falling_in_%s: cleared at cycle %0d", name, stop_at);
+        end
+
+        // Drop en during start
+        aim_at(25);
+        after_edge(20);
+        en = 1'b1;
+        release_time = $realtime;
+        check_search("en_falling_in_start", SYNC_CYCLES + 4);
+        #10 en = 1'b0;
+        #1 check_cleared("en falling in start");
+        expect_step("en falling in start", "en low", 3, 5'd0, flags(0, 0, 0, 0, 0, 0, 1, 0));
+
+        // Recover after the drops
+        after_edge(20);
+        en = 1'b1;
+        release_time = $realtime;
+        check_search("after_en_falling", 0);
+    endtask
+
+    // Note unknown output bits
+    task automatic note_unknown();
+        logic [12:0] now;
+        now = outputs_now();
+        for (int index = 0; index < 13; index++)
+            if ((now[index] === 1'bx || now[index] === 1'bz) && !unknown_seen[index]) begin
+                unknown_seen[index] = 1'b1;
+                $display("unknown output bit %0d (of trim, cal, rst, hold, az, steer, strobe, iso, done, from the top) at %.1f ns",
+                         12 - index, $realtime);
+            end
+    endtask
+
+    always @(trim, cal, rst, hold, az, steer, strobe, iso, done)
+        if (watching) note_unknown();
+
+    initial forever begin
+        #5;
+        if (watching) note_unknown();
+    end
+
+    function automatic logic random_level();
+        case ($random(seed) & 3)
+            0: return 1'b0;
+            1: return 1'b1;
+            default: return 1'bx;
+        endcase
+    endfunction
+
+    // Run the reset test
+    task automatic reset_case();
+        clk_drive = 1'bx;
+        en = 1'bx;
+        cmp = 1'bx;
+        rst_n = 1'bx;
+        #20 rst_n = 1'b0;
+        #1 watching = 1'b1;
+        $display("reset test: rst_n low, every input unknown");
+        #200;
+
+        $display("reset test: rst_n low, inputs toggling");
+        clk_drive = 1'b0;
+        for (int half = 0; half < 40; half++) begin
+            #25 en = random_level();
+            cmp = random_level();
+            #25 clk_drive = ~clk_drive;
+        end
+
+        $display("reset test: release with en high");
+        en = 1'b1;
+        #50;
+        for (int cycle = 0; cycle <= RESET_WATCH_CYCLES; cycle++) begin
+            clk_drive = 1'b1;
+            #20;
+            if (cycle == 0) rst_n = 1'b1;
+            cmp = $random(seed) & 1;
+            #30 clk_drive = 1'b0;
+            #50;
+        end
+        watching = 1'b0;
+        $display("reset test: %0d cycles watched after release, trim %b done %b", RESET_WATCH_CYCLES,
+                 trim, done);
+    endtask
+
+    // Stop a bench that hangs
+    initial begin
+        #(PERIOD_NS * 40000);
+        fail("watchdog expired");
+        if (!reset_test) $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        if ($test$plusargs("reset_test")) begin
+            reset_test = 1'b1;
+            reset_case();
+            $display("unknown_outputs = %0d", $countones(unknown_seen));
+        end else begin
+            functional_cases();
+            $display("failures = %0d", failures);
+        end
+        $finish;
+    end
+
+endmodule
