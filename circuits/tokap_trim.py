@@ -3,10 +3,13 @@
 
 import pathlib
 
-DIODE_WIDTH_UM = 12.0
+DIODE_UNITS = 3
+P_UNIT = (2.0, 1.0)
+N_UNIT = (1.0, 1.0)
+MIN_WIDTH_UM = 0.42
 K3_STEP = 3 * 0.44 / 31
 BITS = 5
-SPLIT_WIDTH_UM = 4.1
+SPLIT_UNITS = 1.1
 
 
 def device(name, drain, gate, source, bulk, model, width, length):
@@ -17,18 +20,29 @@ def device(name, drain, gate, source, bulk, model, width, length):
             f"pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
+def slice_size(units, unit):
+    """Width and length of a slice of so many units, keeping W/L under the minimum width"""
+    width, length = units * unit[0], unit[1]
+    if width < MIN_WIDTH_UM:
+        length *= MIN_WIDTH_UM / width
+        width = MIN_WIDTH_UM
+    return round(width, 3), round(length, 3)
+
+
 def bit_lines(bit):
-    width = round(DIODE_WIDTH_UM * K3_STEP * 2 ** bit, 3)
-    pieces = max(1, round(width / SPLIT_WIDTH_UM))
+    width = round(DIODE_UNITS * K3_STEP * 2 ** bit, 3)
+    pieces = max(1, round(width / SPLIT_UNITS))
     piece = round(width / pieces, 3)
-    lines = [f"* bit {bit}, {width:g} um against the {DIODE_WIDTH_UM:g} um stage-3 diodes"]
+    lines = [f"* bit {bit}, {width:g} units against the {DIODE_UNITS} units of the stage-3 diodes"]
     for index in range(pieces):
         tag = "" if pieces == 1 else chr(ord("a") + index)
+        p_width, p_length = slice_size(piece, P_UNIT)
+        n_width, n_length = slice_size(piece, N_UNIT)
         lines += [
-            device(f"xp{bit}{tag}", f"tp{bit}", "g3p", "vdd", "vdd", "pfet_01v8_lvt", piece, 0.5),
-            device(f"xpc{bit}{tag}", "vx", f"pg{bit}", f"tp{bit}", "vdd", "pfet_01v8_lvt", 2 * piece, 1),
-            device(f"xn{bit}{tag}", f"tn{bit}", "g3n", "vss", "vss", "nfet_01v8", piece, 1),
-            device(f"xnc{bit}{tag}", "vx", f"ng{bit}", f"tn{bit}", "vss", "nfet_01v8", piece, 2),
+            device(f"xp{bit}{tag}", f"tp{bit}", "g3p", "vdd", "vdd", "pfet_01v8_lvt", p_width, p_length),
+            device(f"xpc{bit}{tag}", "vx", f"pg{bit}", f"tp{bit}", "vdd", "pfet_01v8_lvt", round(16 * piece, 3), 2),
+            device(f"xn{bit}{tag}", f"tn{bit}", "g3n", "vss", "vss", "nfet_01v8", n_width, n_length),
+            device(f"xnc{bit}{tag}", "vx", f"ng{bit}", f"tn{bit}", "vss", "nfet_01v8", max(MIN_WIDTH_UM, round(4 * piece, 3)), 1),
         ]
     lines += [
         f"* bit {bit} cascode gate switches",
@@ -52,7 +66,8 @@ def netlist():
         "* Tokap trim array",
         "* Written by circuits/tokap_trim.py; edit the script, not this file.",
         "* Binary slices of the last stage, n and p together, switched at their cascode gates",
-        "* so that the bottom devices keep loading g3n and g3p whatever the code.",
+        "* so that the bottom devices keep loading g3n and g3p whatever the code. Slices under",
+        "* the minimum width keep W/L by a longer channel; cascodes match the main ones' density.",
         "",
         ".subckt tokap_trim vdd vss vx g3n g3p ncas pcas b0 b1 b2 b3 b4",
         "",
