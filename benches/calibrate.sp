@@ -17,11 +17,11 @@ vcal rail vdd_cal 0
 * reference current, from the core rail
 iiref vdd_core iref 10u
 
-* 10 MHz clock, 1 ns edges through 100 Ohm, held low from 44 us for the Ceq sweep
+* 10 MHz clock, 1 ns edges through 100 Ohm, held low from 46 us for the Ceq sweep
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
 rclk clk_src clk 100
 sclk clk 0 clk_stop 0 bench_switch
-vclk_stop clk_stop 0 pwl(0 0 44u 0 44.01u 1)
+vclk_stop clk_stop 0 pwl(0 0 46u 0 46.01u 1)
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * enable after the supply, logic reset released before it
@@ -33,7 +33,7 @@ crstn rstn 0 5f
 
 * reset level, moved to the idle level of t and given a 20 mV sine for the Ceq sweep;
 * the vrst ammeter sits at the pin
-vvrst vrst_dc 0 pwl(0 0.6 44u 0.6 45u 0.85)
+vvrst vrst_dc 0 pwl(0 0.6 46u 0.6 47u 0.85)
 vsine vrst_src vrst_dc sin(0 20m 10k 50u)
 rvrst vrst_src vrst_dec 20
 cvrst vrst_dec 0 1n
@@ -68,8 +68,8 @@ sf level to force 0 bench_switch
 .ends
 .model bench_switch_open sw vt=0.5 vh=0.1 ron=1e12 roff=1
 
-* forced levels: rst from 45 us, code 15 from 160 us, code 16 from 280 us
-vforce_rst force_rst 0 pwl(0 0 45u 0 45.01u 1)
+* forced levels: rst from 47 us, code 15 from 160 us, code 16 from 280 us
+vforce_rst force_rst 0 pwl(0 0 47u 0 47.01u 1)
 vforce_code force_code 0 pwl(0 0 160u 0 160.01u 1)
 vhigh high 0 {vdd}
 vcode_hi code_hi 0 pwl(0 0 280u 0 280.01u {vdd})
@@ -113,11 +113,11 @@ let tcal_us = (t_done - t_en)*1e6
 echo "tcal_us = $&tcal_us"
 
 * code found
-meas tran v_b0 find v(trim0) at=43u
-meas tran v_b1 find v(trim1) at=43u
-meas tran v_b2 find v(trim2) at=43u
-meas tran v_b3 find v(trim3) at=43u
-meas tran v_b4 find v(trim4) at=43u
+meas tran v_b0 find v(trim0) at=45u
+meas tran v_b1 find v(trim1) at=45u
+meas tran v_b2 find v(trim2) at=45u
+meas tran v_b3 find v(trim3) at=45u
+meas tran v_b4 find v(trim4) at=45u
 let bit0 = v_b0 gt vhalf
 let bit1 = v_b1 gt vhalf
 let bit2 = v_b2 gt vhalf

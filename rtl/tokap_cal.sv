@@ -4,8 +4,8 @@
 
 module tokap_cal #(
     parameter int START_CYCLES = 8,
-    parameter int HOLD_CYCLES = 2,
-    parameter int SETTLE_CYCLES = 6,
+    parameter int HOLD_CYCLES = 5,
+    parameter int SETTLE_CYCLES = 7,
     parameter int AZ_CYCLES = 8,
     parameter int RECONNECT_CYCLES = 1,
     parameter int RAMP_CYCLES = 52,

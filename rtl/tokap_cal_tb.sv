@@ -7,8 +7,8 @@ module tokap_cal_tb;
     // Sequence lengths
     localparam int SYNC_CYCLES = 2;
     localparam int START_CYCLES = 8;
-    localparam int HOLD_CYCLES = 2;
-    localparam int SETTLE_CYCLES = 6;
+    localparam int HOLD_CYCLES = 5;
+    localparam int SETTLE_CYCLES = 7;
     localparam int AZ_CYCLES = 8;
     localparam int RECONNECT_CYCLES = 1;
     localparam int RAMP_CYCLES = 52;
