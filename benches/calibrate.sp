@@ -101,7 +101,7 @@ save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.
 + v(xtop.vcm) v(xtop.steer) v(xtop.az) v(xtop.strobe) v(xtop.rst) v(xtop.hold)
 + i(vcore) i(vcal) i(vamr)
 + @m.xtop.xcmul.xs3p1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcmul.xs3n1.msky130_fd_pr__nfet_01v8[id]
-tran 50n 400u
+tran 200n 400u
 
 * half-supply level for edges
 let vhalf = 0.5*v(en)[length(v(en))-1]
