@@ -1,0 +1,64 @@
+Tokap impedance at the filter node
+
+.param code=16
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref dc 10u
+
+* done state: enabled, hold, az and cal low
+ven enin 0 {vdd}
+ren enin en 100
+vhold holdin 0 0
+rhold holdin hold 100
+vaz azin 0 0
+raz azin az 100
+vcal calin 0 0
+rcal calin cal 100
+
+* trim bits from the code
+vb0 b0in 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vb1 b1in 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2in 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb3 b3in 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb4 b4in 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rb0 b0in b0 100
+rb1 b1in b1 100
+rb2 b2in b2 100
+rb3 b3in b3 100
+rb4 b4in b4 100
+
+* blocks, wired as in tokap_top
+xbias vdd 0 iref en nbias pbias ncas pcas vcm vhold rbias tokap_bias
+xcmul vdd 0 t a a vx vcm vhold nbias pbias ncas pcas g3n g3p hold tokap_cmul
+xtrim vdd 0 vx g3n g3p ncas pcas b0 b1 b2 b3 b4 tokap_trim
+xaz vdd 0 vx t nbias pbias az cal tokap_az
+
+* drive t at 0.8 V through an ammeter, so i(vamm) is the current into t
+vt tin 0 dc 0.8 ac 1
+vamm tin t 0
+
+.control
+set wr_vecnames
+set wr_singlescale
+save t vamm#branch
+
+foreach code 0 16 31
+  alterparam code = $code
+  reset
+
+  * print the residual DC current into t
+  op
+  echo "code = $code"
+  let idc_t_ua = i(vamm)*1e6
+  echo "idc_t_ua = $&idc_t_ua"
+
+  * sweep Z = V(t)/I(t)
+  ac dec 20 0.01 1g
+  let zre = real(v(t)/i(vamm))
+  let zim = imag(v(t)/i(vamm))
+  wrdata impedance_code{$code}.txt zre zim
+end
+.endc
+
+.end
