@@ -2,11 +2,11 @@ Tokap noise at the filter node, calibration idle
 
 .include $ROOT/circuits/tokap_top.spice
 
-* supply and reference
+* power and reference
 vdd vdd 0 {vdd}
 iref vdd iref dc 10u
 
-* logic side in the done state at code 16
+* drive the logic side in the done state at code 16
 vdone donein 0 {vdd}
 rdone donein l_done 100
 viso isoin 0 0
@@ -34,19 +34,20 @@ rb3 b3in l_trim3 100
 vb4 b4in 0 {vdd}
 rb4 b4in l_trim4 100
 
-* enable, clock held low
+* enable, and hold the clock low
 ven enin 0 {vdd}
 ren enin en 100
 vclk clkin 0 0
 rclk clkin clk 1k
 
-* reset and threshold levels
+* feed the reset and threshold levels
 vvrst vrstin 0 0.6
 rvrst vrstin vrst 1k
 vvthr vthrin 0 0.937
 rvthr vthrin vthr 1k
 
-* DC level of the filter: 1 GH resonates with the filter near 0.2 Hz, so cp is open above 10 Hz
+* hold the filter's DC level at cp
+* The 1 GH inductor resonates with the filter near 0.2 Hz, so cp is open above 10 Hz.
 vcp cpin 0 dc 0.8 ac 1
 lcp cpin cp 1g
 
@@ -72,6 +73,7 @@ echo "vn_1mhz_nv = $&vn_1mhz_nv"
 * check that R makes noise, at 10 kHz and at 1 MHz
 * The kit's res_high_po is two resistors, its head and its body, so their shares add in power.
 let vn_r_1mhz_nv = 1e9*10^(log10(share[k])+w*(log10(share[k+1])-log10(share[k])))
+* take point 20, which is 10 kHz at twenty points a decade from 1 kHz
 let vn_r_10khz_nv = 1e9*share[20]
 echo "vn_r_10khz_nv = $&vn_r_10khz_nv"
 echo "vn_r_1mhz_nv = $&vn_r_1mhz_nv"

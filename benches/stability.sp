@@ -52,7 +52,7 @@ xcmul vdd 0 t a vo vx vcm vhold nbias pbias ncas pcas g3n g3p hold tokap_cmul
 xtrim vdd 0 vx g3n g3p ncas pcas b0 b1 b2 b3 b4 tokap_trim
 xaz vdd 0 vx vok nbias pbias az cal tokap_az
 xramp vdd 0 rbias cal steer t tokap_ramp
-*xcomp vdd 0 t vthr strobe q tokap_comp
+xcomp vdd 0 t vthr strobe q tokap_comp
 xlf vdd 0 cp vctrl t vrst iso rst tokap_lf
 
 * probes, 1 from vok to t and 2 from vo to a

@@ -90,11 +90,11 @@ All figures below are from `signoff run signoff/tokap.toml` on this revision, on
 | Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.64 MOhm or more | all, codes 0, 16, 31 | met |
 | Series resistance at 1 MHz (series_resistance) | 1 kOhm | 931 Ohm or less | all, codes 0, 16, 31 | met |
 | Phase margin, scaled output (phase_margin) | 50 deg min | 48.8 deg | worst at ff_hot, codes 0 and 31 | missed at ff_hot |
-| Phase margin, sense output (phase_margin_follower) | 50 deg min | 98 deg or more | all | met |
+| Phase margin, sense output (phase_margin_follower) | 50 deg min | 98 deg at tt | all | met |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | RTL | met |
 | Model agreement, flow rows | | not built yet | | pending |
 
-The spread before trim, at the middle code, ran from -19% to +28% over the corners and mismatch samples (stretch row ceq_untrimmed); at tt without mismatch it was +1.0%. Every row that is missed or not built stands in signoff/pending with its reason. The calibrate bench also prints the code, the class-A margin of the last stage (66% or more of its bias at tt), the residual offset after auto-zero (-122 nA at tt), vcm's droop (9 mV), a against vcm at the copier's sample instant (-1.4 mV) and t just before and after the ramp stops (0.954 V and 0.936 V at tt).
+The spread before trim, at the middle code, ran from -19% to +28% over the corners and mismatch samples (stretch row ceq_untrimmed); at tt without mismatch it was +1.0%. Every row that is missed or not built stands in signoff/pending with its reason. The calibrate bench also prints the code, the class-A margin of the last stage (68.8% of its bias at tt), the residual offset after auto-zero (-122 nA at tt), vcm's droop (9 mV), a against vcm at the copier's sample instant (-1.4 mV) and t just before and after the ramp stops (0.954 V and 0.936 V at tt).
 
 ## Commands
 
