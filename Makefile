@@ -38,7 +38,7 @@ test: all pytest signoff
 
 # the main job at the typical corner: calibrate from power-up, print code, Ceq and time
 typical: all
-	$(SIGNOFF) sim signoff/tokap.toml calibrate --corner tt
+	$(SIGNOFF) sim signoff/tokap.toml calibrate --corner tt --samples 0
 
 clean:
 	rm -rf build
