@@ -84,13 +84,13 @@ All figures below are from `signoff run signoff/tokap.toml` on this revision, on
 | Ceq error with mismatch (ceq_calibrated) | 4% | 53% | 10 samples at each corner, 17 of 30 outside | missed |
 | Calibration time (calibration_time) | 40 us | 39.1 us | all | met |
 | Quiescent current (quiescent_current) | 250 uA | 177 uA | tt | met |
-| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.2 uA or less | all | met |
+| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.197 uA | worst at ff_hot | met |
 | Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 67.5 to 91.0 | worst at ff_hot | missed at ff_hot |
 | Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 260.6 to 307.9 | worst at ff_hot | missed at ff_hot |
 | Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.64 MOhm or more | all, codes 0, 16, 31 | met |
 | Series resistance at 1 MHz (series_resistance) | 1 kOhm | 931 Ohm or less | all, codes 0, 16, 31 | met |
-| Phase margin, scaled output (phase_margin) | 50 deg min | 48.8 deg | worst at ff_hot, codes 0 and 31 | missed at ff_hot |
-| Phase margin, sense output (phase_margin_follower) | 50 deg min | 98 deg at tt | all | met |
+| Phase margin, scaled output (phase_margin) | 50 deg min | 59.2 deg | worst at ff_hot, codes 0 and 31 | met |
+| Phase margin, sense output (phase_margin_follower) | 50 deg min | 98.4 deg | worst at tt | met |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | RTL | met |
 | Model agreement, flow rows | | not built yet | | pending |
 
