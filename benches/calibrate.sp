@@ -61,7 +61,7 @@ adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_hold d_rst d_az d_steer d_strobe d_iso d_
 + [g_t4 g_t3 g_t2 g_t1 g_t0 g_cal g_hold g_rst g_az g_steer g_strobe g_iso g_done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
 
-* logic outputs, or the fixed levels of the AC runs
+* logic outputs, or the fixed levels forced for the Ceq sweep after done
 .subckt pick from to force level
 sl from to force 0 bench_switch_open
 sf level to force 0 bench_switch
