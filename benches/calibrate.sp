@@ -17,11 +17,10 @@ vcal rail vdd_cal 0
 * reference current, from the core rail
 iiref vdd_core iref 10u
 
-* 10 MHz clock, 1 ns edges through 100 Ohm, held low from 46 us for the Ceq sweep
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
+* 10 MHz clock, 1 ns edges through 100 Ohm, low from 46 us for the Ceq sweep
+* The pulse count ends the clock's edges, so the Ceq segments take long steps.
+vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n 459)
 rclk clk_src clk 100
-sclk clk 0 clk_stop 0 bench_switch
-vclk_stop clk_stop 0 pwl(0 0 46u 0 46.01u 1)
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * enable after the supply, logic reset released before it
@@ -95,6 +94,8 @@ ct1 trim1 0 20f
 ct2 trim2 0 20f
 ct3 trim3 0 20f
 ct4 trim4 0 20f
+
+.options klu
 
 .control
 save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.t) v(xtop.a)

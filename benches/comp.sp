@@ -14,8 +14,10 @@ vclk clkdrv 0 pwl(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 400n 0 400.2n {vdd
 rclk clkdrv clk 1k
 
 * Hold inp on the filter node capacitance
+* The 100 Ohm feed restores inp between decisions. The holds return about 1 mV
+* to inp after each decision, which t, reset before every trial, never sees.
 vinp inpdrv 0 0.94
-rinp inpdrv inp 100k
+rinp inpdrv inp 100
 cinp inp 0 460p
 
 * Step inn by 1 mV about inp while clk is low: low, high, low decisions

@@ -2,11 +2,11 @@ Tokap impedance at the filter node
 
 .param code=16
 
-* supply and reference
+* power and reference
 vdd vdd 0 {vdd}
 iref vdd iref dc 10u
 
-* done state: enabled, hold, az and cal low
+* hold the done state, enabled with hold, az and cal low
 ven enin 0 {vdd}
 ren enin en 100
 vhold holdin 0 0
@@ -16,7 +16,7 @@ raz azin az 100
 vcal calin 0 0
 rcal calin cal 100
 
-* trim bits from the code
+* set the trim bits from the code
 vb0 b0in 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1in 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2in 0 {vdd*(floor(code/4)-2*floor(code/8))}

@@ -2,11 +2,11 @@ Tokap loop stability by Tian's probe
 
 .param code=0
 
-* supply and reference
+* power and reference
 vdd vdd 0 {vdd}
 iref vdd iref dc 10u
 
-* done state: enabled, every control low
+* hold the done state, enabled with every control low
 ven enin 0 {vdd}
 ren enin en 100
 vhold holdin 0 0
@@ -24,7 +24,7 @@ riso isoin iso 100
 vrstc rstin 0 0
 rrstc rstin rst 100
 
-* trim bits from the code
+* set the trim bits from the code
 vb0 b0in 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1in 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2in 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -36,13 +36,14 @@ rb2 b2in b2 100
 rb3 b3in b3 100
 rb4 b4in b4 100
 
-* reset and threshold levels
+* feed the reset and threshold levels
 vvrst vrstin 0 0.6
 rvrst vrstin vrst 1k
 vvthr vthrin 0 0.937
 rvthr vthrin vthr 1k
 
-* DC level of the filter: 1 GH resonates with the filter near 0.2 Hz, so cp is open above 10 Hz
+* hold the filter's DC level at cp
+* The 1 GH inductor resonates with the filter near 0.2 Hz, so cp is open above 10 Hz.
 vcp cpin 0 0.8
 lcp cpin cp 1g
 
@@ -83,6 +84,8 @@ foreach code 0 31
     ac dec 40 0.01 1g
 
     * combine the runs into T, with 1/(1+T) the closed loop
+    * M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving for small-signal stability",
+    * IEEE Circuits and Devices Magazine, 2001
     if $loop = 1
       let tv = -{$vplot}.v(vok)/{$vplot}.v(t)
     else
