@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl netlists test pytest signoff typical clean
+.PHONY: all rtl netlists layout layout-plot test pytest signoff typical crossings clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # calibration logic compiled for d_cosim
 rtl: build/rtl/tokap_cal
@@ -17,10 +17,30 @@ build/rtl/tokap_cal: rtl/tokap_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # netlists written by scripts
-netlists: circuits/tokap_trim.spice
+netlists: circuits/tokap_trim.spice circuits/tokap_odac.spice
 
-circuits/tokap_trim.spice: circuits/tokap_trim.py
+circuits/tokap_trim.spice: circuits/tokap_trim.py circuits/mosfet_line.py
 	$(PYTHON) $<
+
+circuits/tokap_odac.spice: circuits/tokap_odac.py circuits/mosfet_line.py
+	$(PYTHON) $<
+
+# multiplier core drawn by the kit's generators in Magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/tokap_cmul.gds
+
+build/layout/tokap_cmul.gds: layout/tokap_cmul.tcl circuits/tokap_cmul.spice
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tokap_cmul.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@grep -E "^tokap_cmul:|rror" build/layout/magic.log || true
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no $@"; exit 1; }
+
+# the layout plot in doc/, written by layout/plot_layout.py
+layout-plot: build/layout/tokap_cmul.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/tokap_cmul_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -39,6 +59,10 @@ test: all pytest signoff
 # the main job at the typical corner: calibrate from power-up, print code, Ceq and time
 typical: all
 	$(SIGNOFF) sim signoff/tokap.toml calibrate --corner tt --samples 0
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -41,23 +41,30 @@ vvthr vthr_src 0 0.937
 rvthr vthr_src vthr 1k
 cvthr vthr 0 10p
 
-* charge pump held at its DC level, stiff so that C2 drops out of the Ceq sweep
+* charge pump held at its DC level, stiff so that C2 drops out of the Ceq sweep;
+* its ammeter and the vrst one together see the DC current into t once done
 vcp cp_src 0 0.85
-rcpin cp_src cp 10
+rcpin cp_src cp_am 10
+vamcp cp_am cp 0
 cvco vctrl 0 50f
 
 * device under test
 xtop vdd_core vdd_cal 0 iref clk en vrst vthr cp vctrl done trim0 trim1 trim2 trim3 trim4
 + gclk cmp l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 l_cal l_hold l_rst l_az l_steer l_strobe
-+ l_iso l_done tokap_top
++ l_iso l_done cmpx l_ofs0 l_ofs1 l_ofs2 l_ofs3 l_ofs4 l_ofs5 l_ofsh l_copy l_clearx l_strobex
++ tokap_top
 
 * calibration logic in Icarus through bridges with set delays
-aadc [gclk rstn en cmp] [d_clk d_rstn d_en d_cmp] bridge_in
+aadc [gclk rstn en cmp cmpx] [d_clk d_rstn d_en d_cmp d_cmpx] bridge_in
 .model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-alogic [d_clk d_rstn d_en d_cmp] [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_hold d_rst d_az d_steer d_strobe d_iso d_done] tokap_cal
+alogic [d_clk d_rstn d_en d_cmp d_cmpx]
++ [d_t4 d_t3 d_t2 d_t1 d_t0 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_oh d_cal d_copy d_hold d_rst d_az
++ d_steer d_strobe d_clearx d_strobex d_iso d_done] tokap_cal
 .model tokap_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tokap_cal"]
-adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_cal d_hold d_rst d_az d_steer d_strobe d_iso d_done]
-+ [g_t4 g_t3 g_t2 g_t1 g_t0 g_cal g_hold g_rst g_az g_steer g_strobe g_iso g_done] bridge_out
+adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_oh d_cal d_copy d_hold d_rst d_az
++ d_steer d_strobe d_clearx d_strobex d_iso d_done]
++ [g_t4 g_t3 g_t2 g_t1 g_t0 g_o5 g_o4 g_o3 g_o2 g_o1 g_o0 g_oh g_cal g_copy g_hold g_rst g_az
++ g_steer g_strobe g_clearx g_strobex g_iso g_done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
 
 * logic outputs, or the fixed levels forced for the Ceq sweep after done
@@ -79,11 +86,21 @@ xp2 g_t2 l_trim2 force_code code_lo pick
 xp1 g_t1 l_trim1 force_code code_lo pick
 xp0 g_t0 l_trim0 force_code code_lo pick
 rpcal g_cal l_cal 1
+rpcopy g_copy l_copy 1
 rphold g_hold l_hold 1
 xprst g_rst l_rst force_rst high pick
 rpaz g_az l_az 1
 rpsteer g_steer l_steer 1
 rpstrobe g_strobe l_strobe 1
+rpstrobex g_strobex l_strobex 1
+rpclearx g_clearx l_clearx 1
+rpo5 g_o5 l_ofs5 1
+rpo4 g_o4 l_ofs4 1
+rpo3 g_o3 l_ofs3 1
+rpo2 g_o2 l_ofs2 1
+rpo1 g_o1 l_ofs1 1
+rpo0 g_o0 l_ofs0 1
+rpoh g_oh l_ofsh 1
 rpiso g_iso l_iso 1
 rpdone g_done l_done 1
 
@@ -95,13 +112,27 @@ ct2 trim2 0 20f
 ct3 trim3 0 20f
 ct4 trim4 0 20f
 
+* replicas of one unit of each half of the last stage, on the labelled gates g3n and g3p,
+* fed from the bench so that their current counts in no supply; a unit's current against
+* its value before the ramp is the class-A margin, without naming a device inside the core.
+* Their sizes must follow the last stage's unit.
+ereg3n rep_gn 0 xtop.g3n 0 1
+ereg3p rep_gp 0 xtop.g3p 0 1
+erepvdd rep_vdd 0 vdd_core 0 1
+erepdp rep_dp 0 vdd_core 0 {1-0.35/vdd}
+vrepdn rep_dn 0 0.35
+vamrn rep_dn rep_dn_am 0
+xrepn rep_dn_am rep_gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vamrp rep_dp_am rep_dp 0
+xrepp rep_dp_am rep_gp rep_vdd rep_vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .options klu
 
 .control
 save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.t) v(xtop.a)
 + v(xtop.vcm) v(xtop.steer) v(xtop.az) v(xtop.strobe) v(xtop.rst) v(xtop.hold)
-+ i(vcore) i(vcal) i(vamr)
-+ @m.xtop.xcmul.xs3p1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xtop.xcmul.xs3n1.msky130_fd_pr__nfet_01v8[id]
++ v(l_ofs0) v(l_ofs1) v(l_ofs2) v(l_ofs3) v(l_ofs4) v(l_ofs5) v(xtop.vx) v(xtop.strobex)
++ i(vcore) i(vcal) i(vamr) i(vamcp) i(vamrn) i(vamrp)
 tran 200n 400u
 
 * half-supply level for edges
@@ -126,6 +157,23 @@ let bit3 = v_b3 gt vhalf
 let bit4 = v_b4 gt vhalf
 let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4
 echo "code = $&code"
+
+* offset code found, positive where the correction sources current into vx
+let odac_mag = 0
+let weight = 1
+foreach line l_ofs0 l_ofs1 l_ofs2 l_ofs3 l_ofs4
+  meas tran v_ofs find v($line) at=45u
+  if v_ofs gt vhalf
+    let odac_mag = odac_mag + weight
+  end
+  let weight = 2*weight
+end
+meas tran v_os find v(l_ofs5) at=45u
+let odac_code = -odac_mag
+if v_os gt vhalf
+  let odac_code = odac_mag
+end
+echo "odac_code = $&odac_code"
 
 * idle currents, 2 us after done with the clock still running
 let t_idle0 = t_done + 1.5u
@@ -160,6 +208,25 @@ let t_rc1 = t_rst5 - 5n
 meas tran i_resid avg i(vamr) from=$&t_rc0 to=$&t_rc1
 let resid_offset_na = i_resid*1e9
 echo "resid_offset_na = $&resid_offset_na"
+let resid_offset_abs_na = abs(resid_offset_na)
+echo "resid_offset_abs_na = $&resid_offset_abs_na"
+
+* a's release current at vx when the copier samples, 27 C da/dt over the last
+* auto-zero cycle, the worst of the five trials
+let a_release_na = 0
+let trial = 1
+while trial le 5
+  meas tran t_azk when v(xtop.az)=$&vhalf fall=$&trial
+  let t_azk0 = t_azk - 100n
+  meas tran a_k1 find v(xtop.a) at=t_azk
+  meas tran a_k0 find v(xtop.a) at=$&t_azk0
+  let release_k = 27*15p*(a_k1 - a_k0)/100n*1e9
+  if abs(release_k) gt abs(a_release_na)
+    let a_release_na = release_k
+  end
+  let trial = trial + 1
+end
+echo "a_release_na = $&a_release_na"
 
 * a against vcm at the copier's sample instant, and vcm's droop over the trials
 meas tran a_at_az find v(xtop.a) at=t_az5
@@ -174,10 +241,10 @@ echo "vcm_droop_mv = $&vcm_droop_mv"
 
 * class-A margin of the last stage over the last ramp
 let t_rq = t_steer_on5 - 20n
-meas tran ip_bias find @m.xtop.xcmul.xs3p1.msky130_fd_pr__pfet_01v8_lvt[id] at=$&t_rq
-meas tran in_bias find @m.xtop.xcmul.xs3n1.msky130_fd_pr__nfet_01v8[id] at=$&t_rq
-meas tran ip_min min @m.xtop.xcmul.xs3p1.msky130_fd_pr__pfet_01v8_lvt[id] from=t_steer_on5 to=t_steer5
-meas tran in_min min @m.xtop.xcmul.xs3n1.msky130_fd_pr__nfet_01v8[id] from=t_steer_on5 to=t_steer5
+meas tran ip_bias find i(vamrp) at=$&t_rq
+meas tran in_bias find i(vamrn) at=$&t_rq
+meas tran ip_min min i(vamrp) from=t_steer_on5 to=t_steer5
+meas tran in_min min i(vamrn) from=t_steer_on5 to=t_steer5
 let margin_p = 100*abs(ip_min/ip_bias)
 let margin_n = 100*abs(in_min/in_bias)
 let class_a_margin_pct = margin_p
@@ -185,6 +252,15 @@ if margin_n lt margin_p
   let class_a_margin_pct = margin_n
 end
 echo "class_a_margin_pct = $&class_a_margin_pct"
+
+* DC current into t once done, with t held at the reset pin and cp at its level,
+* before the Ceq sine starts
+meas tran i_rst_done avg i(vamr) from=49.2u to=49.9u
+meas tran i_cp_done avg i(vamcp) from=49.2u to=49.9u
+let idc_done_ua = -(i_rst_done + i_cp_done)*1e6
+let idc_done_abs_ua = abs(idc_done_ua)
+echo "idc_done_ua = $&idc_done_ua"
+echo "idc_done_abs_ua = $&idc_done_abs_ua"
 
 * Ceq at 10 kHz over one period of each segment, means removed before the products
 let omega = 2*pi*1e4

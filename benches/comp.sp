@@ -1,4 +1,4 @@
-Tokap comparator: decision delay, idle current and 1 mV decisions
+Tokap comparator: decision delay, idle current, 1 mV decisions and offset
 
 vdd vdd 0 {vdd}
 xcomp vdd 0 inp inn clk q tokap_comp
@@ -31,11 +31,55 @@ set cms = ( 0.6 0.94 1.25 )
 let delays = vector(6)
 let idles = vector(3)
 let oks = vector(3)
-let k = 0
+let offsets = vector(3)
+let lo = 0
+let hi = 0
+let mid = 0
+let step = 0
+let level = 0
+let os = 0
+let offset_mv = 0
+let offset_low_mv = 0
+let offset_high_mv = 0
 
+* Search the offset at each common mode, one decision a run
+* Each run starts from the tracking operating point and decides at the first
+* clock edge, so no earlier decision is remembered. vstep adds 1 mV to inn
+* before 160 ns, which the level of vcm takes back.
+let k = 0
 foreach cm $cms
   alter vinp dc = $cm
-  alter vcm dc = $cm
+  let lo = -5m
+  let hi = 5m
+  let step = 0
+  while step lt 9
+    let mid = (lo + hi)/2
+    let level = $cm - mid - 1m
+    alter vcm dc = $&level
+    tran 50p 150n 0 1n
+    meas tran qs find v(q) at=145n
+    if qs gt v(vdd)[0]/2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  let offsets[k] = 1e3*(lo + hi)/2
+  let os = offsets[k]
+  echo "common mode $cm V: offset $&os mV"
+  let k = k + 1
+end
+let offset_mv = offsets[1]
+let offset_low_mv = offsets[0]
+let offset_high_mv = offsets[2]
+
+* Step inn by 1 mV about each sample's own trip point
+let k = 0
+foreach cm $cms
+  let level = $cm - 1e-3*offsets[k]
+  alter vinp dc = $cm
+  alter vcm dc = $&level
   tran 50p 10u 0 1n
 
   * Check each decision while clk is high and its hold while clk is low
@@ -75,4 +119,7 @@ let all_ok = vecmin(oks)
 echo "comp_delay_ns = $&delay_ns"
 echo "comp_static_na = $&static_na"
 echo "comp_ok = $&all_ok"
+echo "comp_offset_mv = $&offset_mv"
+echo "comp_offset_060_mv = $&offset_low_mv"
+echo "comp_offset_125_mv = $&offset_high_mv"
 .endc

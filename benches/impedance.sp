@@ -34,7 +34,14 @@ xcmul vdd 0 t a a vx vcm vhold nbias pbias ncas pcas g3n g3p hold tokap_cmul
 xtrim vdd 0 vx g3n g3p ncas pcas b0 b1 b2 b3 b4 tokap_trim
 xaz vdd 0 vx t nbias pbias az cal tokap_az
 
-* drive t at 0.8 V through an ammeter, so i(vamm) is the current into t
+* hold the offset correction at code 0, the code that calibration finds at the nominal corners
+vodac odacin 0 {vdd}
+rodac odacin ohigh 100
+vodach odachin 0 0
+rodach odachin olow 100
+xodac vdd 0 vx nbias pbias ncas ohigh olow olow olow olow olow olow cal tokap_odac
+
+* drive t through an ammeter, so i(vamm) is the current into t
 vt tin 0 dc 0.8 ac 1
 vamm tin t 0
 
@@ -43,21 +50,26 @@ set wr_vecnames
 set wr_singlescale
 save t vamm#branch
 
-foreach code 0 16 31
-  alterparam code = $code
-  reset
+* every code at each level of t that the PLL may park the filter at
+foreach level 500 800 1100
+  foreach code 0 16 31
+    alterparam code = $code
+    reset
+    alter vt dc = $level/1000
 
-  * print the residual DC current into t
-  op
-  echo "code = $code"
-  let idc_t_ua = i(vamm)*1e6
-  echo "idc_t_ua = $&idc_t_ua"
+    * print the residual DC current into t
+    op
+    echo "code = $code"
+    echo "t_v = $&v(t)"
+    let idc_t_ua = i(vamm)*1e6
+    echo "idc_t_ua = $&idc_t_ua"
 
-  * sweep Z = V(t)/I(t)
-  ac dec 20 0.01 1g
-  let zre = real(v(t)/i(vamm))
-  let zim = imag(v(t)/i(vamm))
-  wrdata impedance_code{$code}.txt zre zim
+    * sweep Z = V(t)/I(t)
+    ac dec 20 0.01 1g
+    let zre = real(v(t)/i(vamm))
+    let zim = imag(v(t)/i(vamm))
+    wrdata impedance_code{$code}_t{$level}.txt zre zim
+  end
 end
 .endc
 

@@ -52,6 +52,13 @@ xbias vdd 0 iref en nbias pbias ncas pcas vcm vhold rbias tokap_bias
 xcmul vdd 0 t a vo vx vcm vhold nbias pbias ncas pcas g3n g3p hold tokap_cmul
 xtrim vdd 0 vx g3n g3p ncas pcas b0 b1 b2 b3 b4 tokap_trim
 xaz vdd 0 vx vok nbias pbias az cal tokap_az
+
+* hold the offset correction at code 0, the code that calibration finds at the nominal corners
+vodac odacin 0 {vdd}
+rodac odacin ohigh 100
+vodach odachin 0 0
+rodach odachin olow 100
+xodac vdd 0 vx nbias pbias ncas ohigh olow olow olow olow olow olow cal tokap_odac
 xramp vdd 0 rbias cal steer t tokap_ramp
 xcomp vdd 0 t vthr strobe q tokap_comp
 xlf vdd 0 cp vctrl t vrst iso rst tokap_lf
@@ -64,8 +71,12 @@ iprobe1 0 vok dc 0 ac 0
 vprobe2 a vo dc 0 ac 0
 iprobe2 0 vo dc 0 ac 0
 
+* test current into vx for the copier's loop, off unless the auto-zero part runs
+.param itest=0
+ivx 0 vx dc {itest} ac 0
+
 .control
-save t vok a vo vprobe1#branch vprobe2#branch
+save t vok a vo vx xaz.cg vprobe1#branch vprobe2#branch
 let deg = 180/pi
 
 foreach code 0 31
@@ -144,6 +155,72 @@ foreach code 0 31
       echo "fc_follower_mhz = $&fc_mhz"
     end
   end
+end
+
+* hold the auto-zero state: cal and az high, t held at vrst
+* A reset restores every source, so the state is set again after each one.
+op
+let supply = v(vdd)
+set supply = "$&supply"
+foreach code 0 31
+  alterparam code = $code
+  alterparam itest = 0
+  reset
+  alter vcal dc = $supply
+  alter vaz dc = $supply
+  alter vrstc dc = $supply
+  echo "code = $code"
+
+  * take the copier's gm from a small DC step at vx
+  op
+  let cg0 = v(xaz.cg)
+  set cg0 = "$&cg0"
+  alterparam itest = 0.1e-6
+  reset
+  alter vcal dc = $supply
+  alter vaz dc = $supply
+  alter vrstc dc = $supply
+  op
+  let gmc = 0.1e-6/(v(xaz.cg)-($cg0))
+  set gmc = "$&gmc"
+  alterparam itest = 0
+  reset
+  alter vcal dc = $supply
+  alter vaz dc = $supply
+  alter vrstc dc = $supply
+
+  * The loop runs from vx through the sampling switch to the copier's gate and back as
+  * its drain current, so the share h of a test current at vx that the copier returns
+  * is T/(1+T), and T = h/(1-h).
+  alter ivx acmag=1
+  ac dec 40 1k 1g
+  alter ivx acmag=0
+  let h = ($gmc)*v(xaz.cg)
+  let tl = h/(1-h)
+  let gain = db(tl)
+  let phase = cph(tl)*deg
+  let count = 0
+  let pm = 1e6
+  let fc = 0
+  let k = 0
+  while k < length(gain)-1
+    if (gain[k] >= 0) & (gain[k+1] < 0)
+      let w = gain[k]/(gain[k]-gain[k+1])
+      let fc = 10^(log10(real(frequency[k]))+w*(log10(real(frequency[k+1]))-log10(real(frequency[k]))))
+      let pm = 180+phase[k]+w*(phase[k+1]-phase[k])
+      let count = count+1
+    end
+    let k = k+1
+  end
+  if count = 0
+    echo "error: the copier's loop at code $code has no unity-gain crossing from 1 kHz to 1 GHz"
+    quit 1
+  end
+  let fc_mhz = fc/1e6
+  let tau_ns = 1e9/(2*pi*fc)
+  echo "pm_copier_deg = $&pm"
+  echo "fc_copier_mhz = $&fc_mhz"
+  echo "tau_copier_ns = $&tau_ns"
 end
 .endc
 

@@ -59,16 +59,19 @@ xchb1 hb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Boost both holds by about 0.1 V while evaluating
 * The pair sits in weak inversion at 0.6 V and ss_cold, and the boost keeps the
-* decision within 20 ns there. The two 0.2 pF MIMs match to 0.1%.
-xcba ha trkb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbb hb trkb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* decision within 25 ns there. The 0.4 pF a side match to about 0.05%.
+xcba0 ha trkb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcba1 ha trkb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbb0 hb trkb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbb1 hb trkb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Limit the tail, then open it fully to regenerate
-xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limits the pair to moderate inversion, which divides the latch offset
+xtail tail en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limits the pair to moderate inversion, which divides the latch offset
 xtail2 tail et vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Compare on the input pair
-* 280 um2 a side gives 0.85 mV 3 sigma from the pair alone.
+* 560 um2 a side gives 0.2 mV sigma from the pair alone, and the low current
+* density keeps its gain high against the latch.
 xina0 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xina1 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xina2 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -76,6 +79,13 @@ xina3 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.5
 xina4 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xina5 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xina6 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xina7 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xina8 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xina9 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xina10 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xina11 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xina12 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xina13 xa ha tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xinb0 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xinb1 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xinb2 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -83,12 +93,19 @@ xinb3 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.5
 xinb4 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xinb5 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xinb6 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinb7 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinb8 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinb9 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinb10 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinb11 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinb12 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xinb13 xb hb tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Regenerate
-xlna oa ob xa vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlnb ob oa xb vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 9 um2: its offset reaches the input divided by about 8
-xlpa oa ob vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlpb ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlna oa ob xa vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xlnb ob oa xb vss sky130_fd_pr__nfet_01v8 w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 36 um2: its offset reaches the input divided by 4 to 16
+xlpa oa ob vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlpb ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 8 um2: its offset reaches the input divided by more than 100
 
 * Precharge the latch nodes
 xpoa oa en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

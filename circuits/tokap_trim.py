@@ -3,21 +3,15 @@
 
 import pathlib
 
+from mosfet_line import device
+
 DIODE_UNITS = 3
-P_UNIT = (2.0, 1.0)
-N_UNIT = (1.0, 1.0)
-MIN_WIDTH_UM = 0.42
+P_UNIT = (5.0, 1.25)
+N_UNIT = (4.0, 1.0)
+MIN_WIDTH_UM = 2.0
 K3_STEP = 3 * 0.44 / 31
 BITS = 5
 SPLIT_UNITS = 1.1
-
-
-def device(name, drain, gate, source, bulk, model, width, length):
-    area = 0.29 * width
-    perimeter = 2 * (width + 0.29)
-    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
-            f"w={width:g} l={length:g} ad={area:.4g} as={area:.4g} "
-            f"pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def slice_size(units, unit):
@@ -67,7 +61,8 @@ def netlist():
         "* Written by circuits/tokap_trim.py; edit the script, not this file.",
         "* Binary slices of the last stage, n and p together, switched at their cascode gates",
         "* so that the bottom devices keep loading g3n and g3p whatever the code. Slices under",
-        "* the minimum width keep W/L by a longer channel; cascodes match the main ones' density.",
+        "* 2 um keep W/L by a longer channel, because narrower devices carry up to a quarter",
+        "* more current for their width; cascodes match the main ones' density.",
         "",
         ".subckt tokap_trim vdd vss vx g3n g3p ncas pcas b0 b1 b2 b3 b4",
         "",

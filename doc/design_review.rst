@@ -81,10 +81,95 @@ Second reading of the plan
    * - The chain's DC offset current returns to the loop filter once calibration is done
      - With the copier off after done, the charge pump must supply the chain's offset for as long as the loop runs.
      - medium
-     - Not fixed yet. A static correction kept after done (for example a small current DAC set during calibration) is needed.
-     - impedance prints idc_t_ua, the standing current at t in the done state. Listed on the pending list.
+     - tokap_odac, a sign-and-magnitude current DAC at vx, is set by a search with its own comparator after the last trial and keeps its code once done.
+     - calibrate prints idc_done_ua and odac_code; the row offset_after_done holds the current into t once done to 0.5 uA at every corner with 10 samples.
    * - The copier samples chain noise larger than its whole offset budget
      - With t held, the budgeted noise at vx freezes about 100 nA rms into the copier, 1.1% of Ceq at 3 sigma, and no transient shows it.
      - medium
-     - Not fixed yet. The sampled noise needs a .noise estimate at vx in the auto-zero state, through the copier's bandwidth, and its place in the error budget and the model.
-     - Listed on the pending list.
+     - The aznoise testbench estimates it by .noise at the copier's gate in the auto-zero state, times the copier's gm. The copier's loop was narrowed to about 2.3 MHz. The current noise at vx is still above its budget, mostly from the vcm replica.
+     - aznoise (frozen_noise, 60 nA, at every corner). Still missed and listed on the pending list.
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first circuit was measured in its sign-off run and in the calibrate waveforms at tt. Its figures, and the findings of a second review of the revised plan (numbered 9 to 13 there), are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The copier ran out of range
+     - 16 of 30 mismatch samples left more than 1 uA of residual offset (up to 14 uA), because the mirror units of 0.25 to 0.5 um2 gave 5 to 10 uA sigma of chain offset against the copier's 8 uA.
+     - high
+     - The mirror units run in strong inversion at 2 to 24 um2, the loads and stage 1 carry only 1.7 uA after a bias reset at the pair's drains, and the copier takes about 17 uA either way.
+     - offset testbench (chain_offset_code0, 16 and 31, 10 samples a corner); calibrate (ceq_calibrated).
+   * - The follower's offset moved a away from vcm
+     - a sat up to 24 mV from vcm (17 mV sigma).
+     - medium
+     - Larger pair loads and sense-output devices.
+     - offset testbench (follower_offset, 4 mV sigma).
+   * - The untrimmed spread took most of the trim range
+     - The spread ran from -19% to +28% over corners and samples, and the corners needed codes 5 and 28 (finding 13).
+     - medium
+     - The map is centred on the codes that the corners need, with the matching above cutting the samples' spread.
+     - calibrate prints the code and ceq_untrim_pct at every corner and sample; offset testbench (factor_spread rows).
+   * - The last stage left class A
+     - Its margin fell to 27% in one ss_cold sample.
+     - medium
+     - The class-A margin is read from replica units on the labelled gates g3n and g3p, so that it survives the extracted core.
+     - calibrate prints class_a_margin_pct.
+   * - The chain's offset returned to the filter once done
+     - 1.9 to 3.4 uA at ff_hot and -1.4 to -1.8 uA at ss_cold flowed into t with the copier off, before any mismatch.
+     - high
+     - tokap_odac and its offset search (see the second reading above).
+     - calibrate (offset_after_done).
+   * - Rs and Rp were measured at one level of t only
+     - The PLL may park the filter anywhere from 0.5 to 1.1 V.
+     - medium
+     - The impedance testbench runs t at 0.5, 0.8 and 1.1 V at each of codes 0, 16 and 31.
+     - impedance (parallel_resistance, series_resistance, all nine sweeps judged).
+   * - The copier's drain sat at its own Vgs while it tracked
+     - vx sat at 0.74 V during the auto-zero and worked at 0.6 to 0.95 V, which left -122 nA of residual at tt.
+     - medium
+     - An lvt copier holds vx near 0.78 V while it tracks, the middle of the ramp.
+     - calibrate prints resid_offset_na; the row copier_residual holds it to 60 nA at tt.
+   * - The copier froze more noise than its whole budget
+     - 460 to 490 nA rms (finding 11).
+     - high
+     - The copier's loop is about 2.3 MHz wide on an 8 pF hold. The current noise at vx is still 70 to 120 pA/rtHz, mostly from the vcm replica.
+     - aznoise (frozen_noise); still missed.
+   * - The calibrate testbench spent two thirds of its time after done
+     - 98,657 of 119,570 time points fell after done, because the clock source kept its edges.
+     - medium
+     - The clock source stops after its last pulse, and the transient runs with KLU.
+     - the sign-off run's time.
+   * - 9: the copier stores a's release transient as offset
+     - A 12 mV release step at ff_hot copies 17.8 uA to vx and leaves 73 nA after 15 cycles.
+     - high
+     - Settle and auto-zero are sized on the current at vx.
+     - calibrate prints a_release_na at every corner and sample.
+   * - 10: the offset search does not fit in the settle steps
+     - A decision 0.1 to 0.3 us after a's release sees about 8.7 uA of release current, and a search after the trials at the old step lengths overruns 40 us.
+     - high
+     - One search after the last strobe, three cycles a decision, with trials of 72 cycles. tcal_us is timed at done, which rises after the search.
+     - calibrate (calibration_time); logic (logic_bench) covers the search steps.
+   * - 11: the copier cannot meet its frozen-noise and residual lines together
+     - A one-pole copier freezes i_n/(2 sqrt(tau)); at 60 pA/rtHz and 0.11 us that is 90 nA.
+     - high
+     - The frozen noise is held by a row of the project's own.
+     - aznoise (frozen_noise).
+   * - 12: the ramp line left no room for its corner error
+     - A 0.25% sigma used the whole line, and the first circuit's ramp read 2.4% low at ss_cold.
+     - high
+     - The ramp copies a three-device reference stack in strong inversion and mirrors it through 2048 um2 units, each on its own degeneration resistor.
+     - ramp (ramp_corner_error at every corner, ramp_mismatch with 10 samples a corner).
+   * - 13: the trim map is centred on 420 pF although the spread is a ratio
+     - MIM -12% and k -4% need code 29.9 of 31.
+     - medium
+     - The map is centred on the corner codes.
+     - calibrate prints the code at every corner and sample.

@@ -4,25 +4,34 @@
 
 module tokap_cal #(
     parameter int START_CYCLES = 8,
-    parameter int HOLD_CYCLES = 5,
-    parameter int SETTLE_CYCLES = 7,
+    parameter int HOLD_CYCLES = 3,
+    parameter int SETTLE_CYCLES = 5,
     parameter int AZ_CYCLES = 8,
     parameter int RECONNECT_CYCLES = 1,
     parameter int RAMP_CYCLES = 52,
     parameter int STOP_CYCLES = 2,
-    parameter int STROBE_CYCLES = 1
+    parameter int STROBE_CYCLES = 1,
+    parameter int CLEAR_CYCLES = 1,
+    parameter int OPEN_CYCLES = 1,
+    parameter int JUDGE_CYCLES = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
     input  logic       cmp,
+    input  logic       cmpx,
     output logic [4:0] trim,
+    output logic [5:0] ofs,
+    output logic       ofs_half,
     output logic       cal,
+    output logic       copy,
     output logic       hold,
     output logic       rst,
     output logic       az,
     output logic       steer,
     output logic       strobe,
+    output logic       clearx,
+    output logic       strobex,
     output logic       iso,
     output logic       done
 );
@@ -37,6 +46,9 @@ module tokap_cal #(
         RAMP,
         STOP,
         STROBE,
+        CLEAR,
+        OPEN,
+        JUDGE,
         DONE
     } step_t;
 
@@ -50,6 +62,9 @@ module tokap_cal #(
         if (RAMP_CYCLES > cycles) cycles = RAMP_CYCLES;
         if (STOP_CYCLES > cycles) cycles = STOP_CYCLES;
         if (STROBE_CYCLES > cycles) cycles = STROBE_CYCLES;
+        if (CLEAR_CYCLES > cycles) cycles = CLEAR_CYCLES;
+        if (OPEN_CYCLES > cycles) cycles = OPEN_CYCLES;
+        if (JUDGE_CYCLES > cycles) cycles = JUDGE_CYCLES;
         return cycles;
     endfunction
 
@@ -59,9 +74,11 @@ module tokap_cal #(
     logic [COUNT_WIDTH-1:0] count, count_next;
     logic [4:0] trial_bit, trial_bit_next;
     logic [4:0] trim_next;
+    logic [5:0] ofs_next;
+    logic [5:0] ofs_bit, ofs_bit_next;
+    logic rising, rising_next;
     logic [1:0] sync;
     logic released;
-    logic last_trial;
     logic clear_n;
 
     // Clear on en low as well as on rst_n. The analog blocks lose power the
@@ -75,7 +92,6 @@ module tokap_cal #(
     end
 
     assign released = sync[1];
-    assign last_trial = trial_bit[0];
 
     // Look up step lengths
     function automatic logic [COUNT_WIDTH-1:0] last_count(input step_t which);
@@ -89,17 +105,32 @@ module tokap_cal #(
             RAMP: cycles = RAMP_CYCLES;
             STOP: cycles = STOP_CYCLES;
             STROBE: cycles = STROBE_CYCLES;
+            CLEAR: cycles = CLEAR_CYCLES;
+            OPEN: cycles = OPEN_CYCLES;
+            JUDGE: cycles = JUDGE_CYCLES;
             default: cycles = 1;
         endcase
         return COUNT_WIDTH'(cycles - 1);
     endfunction
 
     // Advance the search
+    // vx stays open from t through the whole offset search, because charge
+    // that vx gathered and then dumped into t would upset the core for longer
+    // than a cycle. Each decision clears vx to vthr, lets the offset move it
+    // for a cycle and judges it against vthr. ofs is sign and magnitude, and
+    // ofs[5] high sources current into vx. The first decision, with the
+    // correction off, finds the sign (rising is high when the offset lifts
+    // vx). Each later one keeps its magnitude bit while vx still moves the
+    // same way. ofs_half takes half a step off the correction while the
+    // magnitude is judged, so the code found rounds the offset.
     always_comb begin
         step_next = step;
         count_next = count;
         trial_bit_next = trial_bit;
         trim_next = trim;
+        ofs_bit_next = ofs_bit;
+        ofs_next = ofs;
+        rising_next = rising;
 
         case (step)
             IDLE: begin
@@ -131,8 +162,27 @@ module tokap_cal #(
                             if (!cmp) trim_next = trim & ~trial_bit;
                             trial_bit_next = trial_bit >> 1;
                             trim_next = trim_next | trial_bit_next;
-                            if (last_trial) step_next = DONE;
-                            else step_next = HOLD;
+                            if (trial_bit[0]) begin
+                                step_next = CLEAR;
+                                ofs_bit_next = 6'b100000;
+                                ofs_next = 6'b000000;
+                            end else begin
+                                step_next = HOLD;
+                            end
+                        end
+                        CLEAR: step_next = OPEN;
+                        OPEN: step_next = JUDGE;
+                        JUDGE: begin
+                            if (ofs_bit[5]) begin
+                                rising_next = cmpx;
+                                ofs_next = {~cmpx, 5'b10000};
+                            end else begin
+                                if (cmpx != rising) ofs_next = ofs & ~ofs_bit;
+                                ofs_next = ofs_next | (ofs_bit >> 1);
+                            end
+                            ofs_bit_next = ofs_bit >> 1;
+                            if (ofs_bit[0]) step_next = DONE;
+                            else step_next = CLEAR;
                         end
                         default: step_next = IDLE;
                     endcase
@@ -142,21 +192,32 @@ module tokap_cal #(
         endcase
     end
 
+    function automatic logic searching(input step_t which);
+        return which == CLEAR || which == OPEN || which == JUDGE;
+    endfunction
+
     // Register state and outputs
     // Every output is decoded from the next state into its own flip-flop,
-    // because a decode glitch on rst, steer or strobe would spoil a trial.
+    // because a decode glitch on rst, steer or a strobe would spoil a trial.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             step <= IDLE;
             count <= '0;
             trial_bit <= '0;
             trim <= '0;
+            ofs_bit <= '0;
+            ofs <= '0;
+            ofs_half <= 1'b0;
+            rising <= 1'b0;
             cal <= 1'b0;
+            copy <= 1'b0;
             hold <= 1'b0;
             rst <= 1'b0;
             az <= 1'b0;
             steer <= 1'b0;
             strobe <= 1'b0;
+            clearx <= 1'b0;
+            strobex <= 1'b0;
             iso <= 1'b1;
             done <= 1'b0;
         end else begin
@@ -164,13 +225,20 @@ module tokap_cal #(
             count <= count_next;
             trial_bit <= trial_bit_next;
             trim <= trim_next;
+            ofs_bit <= ofs_bit_next;
+            ofs <= ofs_next;
+            ofs_half <= searching(step_next) && !ofs_bit_next[5];
+            rising <= rising_next;
             cal <= step_next != IDLE && step_next != DONE;
+            copy <= step_next != IDLE && step_next != DONE && !searching(step_next);
             hold <= step_next == START || step_next == HOLD;
             rst <= step_next == START || step_next == HOLD || step_next == SETTLE
                 || step_next == AUTOZERO || step_next == RECONNECT;
-            az <= step_next == AUTOZERO;
+            az <= step_next == AUTOZERO || searching(step_next);
             steer <= step_next == RAMP;
             strobe <= step_next == STROBE;
+            clearx <= step_next == CLEAR;
+            strobex <= step_next == JUDGE;
             iso <= step_next != DONE;
             done <= step_next == DONE;
         end

@@ -281,9 +281,14 @@ CODE_NETWORKS = {
 }
 
 
-def run_post(folder, codes):
+LEVELS_MV = (500, 800, 1100)
+
+
+def run_post(folder, codes, levels=LEVELS_MV, skip=()):
     for code in codes:
-        write_network(folder / f"impedance_code{code}.txt", *CODE_NETWORKS[code])
+        for level in levels:
+            if (code, level) not in skip:
+                write_network(folder / f"impedance_code{code}_t{level}.txt", *CODE_NETWORKS[code])
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
@@ -304,19 +309,35 @@ def test_post_prints_figures_in_code_order(tmp_path, codes):
     assert result.returncode == 0, result.stderr
 
     pairs = parse_figures(result.stdout)
-    order = sorted(codes)
-    assert [name for name, _ in pairs] == ["code", *FIGURES] * len(order)
-    for index, code in enumerate(order):
-        block = pairs[index * 6:(index + 1) * 6]
+    order = [(code, level) for code in sorted(codes) for level in LEVELS_MV]
+    assert [name for name, _ in pairs] == ["code", "t_v", *FIGURES] * len(order)
+    for index, (code, level) in enumerate(order):
+        block = pairs[index * 7:(index + 1) * 7]
         assert block[0] == ("code", code)
-        assert_close(dict(block[1:]), network_figures(*CODE_NETWORKS[code]))
+        assert block[1] == ("t_v", level / 1000)
+        assert_close(dict(block[2:]), network_figures(*CODE_NETWORKS[code]))
 
 
 def test_post_fails_without_code_16(tmp_path):
     result = run_post(tmp_path, (0, 31))
     assert result.returncode != 0
-    assert "code 16" in result.stderr
+    assert "code 16 at 500 mV" in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("missing", [(0, 500), (16, 1100), (31, 800)])
+def test_post_fails_without_one_level(tmp_path, missing):
+    result = run_post(tmp_path, (0, 16, 31), skip=(missing,))
+    assert result.returncode != 0
+    assert f"code {missing[0]} at {missing[1]} mV" in result.stderr
+    assert result.stdout == ""
+
+
+def test_post_fails_on_a_name_without_level(tmp_path):
+    write_network(tmp_path / "impedance_code16.txt", C_NOMINAL, RS_NOMINAL, RP_NOMINAL)
+    result = run_post(tmp_path, (0, 16, 31))
+    assert result.returncode != 0
+    assert "no trim code and level of t" in result.stderr
 
 
 def test_post_fails_on_empty_folder(tmp_path):
@@ -327,8 +348,8 @@ def test_post_fails_on_empty_folder(tmp_path):
 
 def test_post_fails_on_a_bad_sweep(tmp_path):
     frequency = log_sweep(START_HZ, 5e5)
-    write_network(tmp_path / "impedance_code16.txt", C_NOMINAL, RS_NOMINAL, RP_NOMINAL, frequency)
-    result = run_post(tmp_path, (0, 31))
+    write_network(tmp_path / "impedance_code16_t800.txt", C_NOMINAL, RS_NOMINAL, RP_NOMINAL, frequency)
+    result = run_post(tmp_path, (0, 16, 31), skip=((16, 800),))
     assert result.returncode != 0
-    assert "impedance_code16.txt: rs_1mhz_ohm cannot be taken" in result.stderr
+    assert "impedance_code16_t800.txt: rs_1mhz_ohm cannot be taken" in result.stderr
     assert result.stdout == ""

@@ -1,0 +1,10 @@
+"""MOSFET instance lines for the netlist writers"""
+
+
+def device(name, drain, gate, source, bulk, model, width, length):
+    """One kit MOSFET with its junction areas and perimeters for a single finger"""
+    area = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
+            f"w={width:g} l={length:g} ad={area:.4g} as={area:.4g} "
+            f"pd={perimeter:.4g} ps={perimeter:.4g}")

@@ -27,3 +27,17 @@ The architecture's noise budget (Tokap architecture, section Budgets) expects ab
 ## Reproducing
 
 Run `signoff sim signoff/tokap.toml noise --corner ff_hot`. The first noise line of the bench already asks for the share of every device (its last argument), so you can list them by writing the noise1 plot to a raw file from the control block.
+
+## Fix
+
+The matching work on tokap_cmul (see the note on the core's matching) took out most of this flicker noise: the first mirror's units are now 2 µm² (pfet) and 4 µm² (nfet), the stage-2 reset and its pfet mirror are gone, and the 1.35 pF roll-off at nb filters the side-b path above 1 MHz. The vcm replica in tokap_bias runs two branches for half the impedance and has a 1.8 pF capacitor.
+
+The noise testbench now runs codes 0, 16 and 31. Figures on the schematic (`signoff sim signoff/tokap.toml noise --corner CORNER --samples 0`):
+
+| Corner | vn_1mhz_nv (nV/√Hz) | vn_int_uv (µV rms) |
+|---|---|---|
+| tt | 43.4 to 45.5 | 85.2 to 90.3 |
+| ss_cold | 32.1 to 33.6 | 71.3 to 74.9 |
+| ff_hot | 55.7 to 58.9 | 104.1 to 112.1 |
+
+Both rows keep at least 25% of margin at every corner and code. The stretch limit of 50 nV/√Hz is met at tt and ss_cold and missed at ff_hot. R still gives 5.8 to 6.1 nV/√Hz at ff_hot and 1 MHz, so the check that the resistor makes noise holds.

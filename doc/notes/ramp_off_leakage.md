@@ -7,3 +7,5 @@ The low-Vt mirror units leak about 0.6 nA/um at ff_hot with their gates at vdd, 
 ## Fix
 
 The common source node vs is switched from vdd by a regular pfet, the cascode bias resistor hangs from vs rather than vdd, and vcp is left without a pull-up. The current from vdd with cal low is 9 nA at ff_hot.
+
+The degenerated mirror of the present ramp keeps the same switch at vs and rests pg at vss, and draws 0.1 nA at ff_hot with cal low (ramp bench, ramp_off_na).

@@ -1,0 +1,32 @@
+# Range, drain level and loop of the offset copier
+
+The first copier in tokap_az took offsets up to about 8 µA, held vx at 0.74 V while it tracked, and closed its own loop at about 18 MHz (63 µS on 0.55 pF). The chain's offset needs the systematic part plus 5σ, which is 14.4 µA at ss_cold and code 31 with the matched core (see the note on the core's matching). The calibrate testbench printed −122 nA of residual at tt against a 60 nA budget.
+
+## Cause
+
+The range was set by the 10 µA bias source. Scaling it alone did not work: at ss_cold the copier's cascode gate at nbias (0.85 V) left the copier at 0.11 V of drain voltage, in triode, and the bias source's cascode at pbias did the same to the source. A wide loop freezes more noise and buys nothing, since eight cycles need a time constant of only about 0.1 µs.
+
+## Fix
+
+- The bias source is four units of 5 µA from pbias, so the copier sinks 3 to 37 µA and takes ±17 µA. A DC current of ±17 µA into vx in the auto-zero state leaves vx between 0.49 and 0.92 V at every corner.
+- Both cascodes take their gates from weak diodes inside tokap_az (xld for the n cascode, xlp for the p cascode), fed with 5 µA each only while cal is high.
+- The copier is an nfet_01v8_lvt at W/L = 5.4/4 µm, which puts vx at 0.77 to 0.79 V while it tracks, at every corner. That is the middle of the 0.6 to 0.94 V that t spans during the ramp, so the chain's output conductance adds no first-order residual.
+- The hold capacitor is 8 pF (63 × 63 µm) and the sampling switch is 3 µm wide with a 1.5 µm dummy, which keeps the switch's pole with vx well above the loop.
+
+The stability testbench shows the copier's own loop in the auto-zero state, from the share of a test current at vx that the copier returns (`signoff sim signoff/tokap.toml stability --corner CORNER`, codes 0 and 31):
+
+| Corner | pm_copier_deg | fc_copier_mhz | tau_copier_ns |
+|---|---|---|---|
+| tt | 89.7 | 2.1 | 76 |
+| ss_cold | 88.3 | 2.3 | 68 |
+| ff_hot | 89.8 | 2.0 | 80 |
+
+The calibrate testbench, which also carries the charge injection of the sampling switch, prints the residual after auto-zero (`signoff sim signoff/tokap.toml calibrate --corner CORNER --samples 0 -j 1`):
+
+| Corner | resid_offset_na | a_release_na |
+|---|---|---|
+| tt | −52.7 | −2778 |
+| ss_cold | −192.5 | −3275 |
+| ff_hot | −50.0 | −3344 |
+
+The residual meets 60 nA at tt and ff_hot and misses at ss_cold. The same runs print a's release current at the copier's sample near −3 µA at every corner, a hundred times its 30 nA line, so a is still moving when the copier samples. A run at tt with the first vcm replica (an lvt diode) gave −26 µA and 812 nA of residual, so the new replica is not its cause.

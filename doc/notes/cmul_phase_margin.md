@@ -1,0 +1,65 @@
+# Phase margin of the core with larger mirrors
+
+With the first mirror four times larger, the scaled loop kept 36.6 deg at ff_hot and code 31 (stability testbench, Tian's probe between vok and t), against the 50 deg of phase_margin.
+
+## Cause
+
+The pair's drain d1 is the slowest mirror node: five pfet units at 1.7 µA with their gates on it. Raising the capacitance of d1 by 20 fF cost 3.6 deg at ff_hot, more than any other node. The crossover itself cannot move down, since it follows k·gmo/Cc, gmo is fixed by the series resistance and Cc already fills its 5,000 µm².
+
+Two remedies that looked cheap did not work. Narrower cascodes on the copies (xs1pc, xs2pc) gave 11 deg, but they left the copies at a different drain voltage from their wide-swing diodes, which moved k by 18% and the offset at vx to 3 to 9 µA. Narrowing the diodes' cascodes as well, to keep the density, slowed each diode's own loop and gave the phase back.
+
+## Fix
+
+Two compensation elements were added in tokap_cmul:
+
+- A 2 kOhm res_high_po (xrcc) in series with Cc puts a zero near 8 MHz. It brought about 10 deg at 1 kOhm; above 2 kOhm it adds nothing.
+- A 1.35 pF MIM at nb (xcnb) slows the side-b path, which reaches vx through one mirror more than side a. Below crossover the loop then runs through side a alone, which removes the dip of the two paths' sum. It costs series resistance at 1 MHz (about 30 Ohm at ff_hot, code 0), so it is sized on both rows.
+
+The pair's tails were raised to 6.5 µA at the same time, which brings the series resistance at ff_hot and code 0 from 973 Ohm down to 923 Ohm for about 3 deg of margin.
+
+Figures on the schematic (`signoff sim signoff/tokap.toml stability --corner CORNER --samples 0`, codes 0 and 31):
+
+| Corner | pm_deg | pm_follower_deg | fc_mhz |
+|---|---|---|---|
+| tt | 56.2 | 98.2 | 6.8 to 12.0 |
+| ss_cold | 54.8 | 98.2 | 8.9 to 16.4 |
+| ff_hot | 53.9 | 98.1 | 5.4 to 8.9 |
+
+## Extracted layout
+
+The drawn core, extracted with its wiring capacitance, lost about 6 deg against the schematic. At ff_hot and code 31 the scaled loop kept 48.1 deg, and tt and ss_cold kept 51.4 deg. The series resistance stayed at 933 Ohm (ff_hot, code 0).
+
+### Cause
+
+The wiring loads the same mirror nodes that limit the schematic. Removing the extracted capacitance of d1 alone gave back 8 deg at ff_hot, and removing that of d1, d2, g3p, s1p, n2 and s3p gave 59.7 deg. The placement already keeps the groups on those nets together, and neither three to six rows nor tighter track and riser pitches brought the wiring of d1 under 43 fF.
+
+The cheaper node to speed up is g3p. It carries the gates of every p unit of the last stage and of the trim, about 130 µm² of lvt pfet in 6/1.5 µm units. Shrinking those units at the same W/L moves its pole up with the square of their length, and leaves the current densities, and so k and the headroom, unchanged. Their mismatch grows with the inverse of the length, which sets how far they can shrink: at 4.5/1.125 µm the loop kept 53.5 deg at ff_hot, but the spread of k reached 1.97% at ff_hot and code 0 (10 samples), against 2%.
+
+Other remedies were tried on the extracted core at ff_hot and code 31:
+
+| Change | Phase margin | Cost |
+|---|---|---|
+| xrcc at 3 kOhm | +1.5 deg | about 9 deg at ss_cold, where the crossover moves up |
+| xcnb at 30 x 30 µm | +3 deg | 63 Ohm of series resistance |
+| 12.2 µm bias reset sources (2.1 µA in the loads) | +2.6 deg | a quarter of the parallel resistance at ss_cold, and more chain offset |
+| pair at 12/2 µm | +2.5 deg | 45 Ohm of series resistance |
+| pair at 12/1.5 µm | +2.9 deg | 18 Ohm of series resistance |
+
+### Fix
+
+Two changes were made in tokap_cmul and the trim:
+
+- The p units of the last stage and the trim are 5/1.25 µm instead of 6/1.5 µm (W/L = 4 as before).
+- The pair is 12/1.5 µm instead of 20/2 µm. It keeps its W/L, and so its gm, while its drain junction and overlap at d1 shrink by 40%.
+
+The bias reset, Cc, xrcc and xcnb are unchanged.
+
+Figures on the extracted core, with every other block on its schematic and tokap_odac at full-scale magnitude in both testbenches (`signoff sim signoff/tokap.toml stability --corner CORNER --samples 0`, and the same for impedance):
+
+| Corner | pm_deg, code 0 | pm_deg, code 31 | pm_follower_deg | pm_copier_deg | rs_1mhz_ohm, worst |
+|---|---|---|---|---|---|
+| tt | 81.2 | 58.3 | 98.0 | 89.3 | 798 |
+| ss_cold | 86.2 | 60.2 | 98.0 | 75.7 | 679 |
+| ff_hot | 76.5 | 54.1 | 97.9 | 89.9 | 948 |
+
+Together the changes lower the parallel resistance at ss_cold by about 3% (1.86 MOhm at code 31 and t = 0.5 V, against 1.93 MOhm), because the p bottom devices under the L = 2 µm cascode are shorter. At t = 0.8 V and ss_cold the impedance testbench reads 0.22 to 0.35 MOhm, and it reads the same with the original core (0.23 MOhm at code 31), so that dip does not come from these changes.
