@@ -19,7 +19,7 @@ Plan review
      - Mismatch of the last stage alone gives 1.8 to 2.5 uA at 3 sigma, a 6 to 8% capacitance error.
      - high
      - tokap_az: during each reset vx is opened from vok and a current copier takes up the offset, then holds it through the ramp.
-     - calibrate prints resid_offset_na at every corner. The mismatch rows and the planted fault that disables the copier are not built yet (pending).
+     - calibrate prints resid_offset_na at every corner and sample (copier_residual, ceq_calibrated). The planted fault az_sample_phase, which samples in the wrong phase, is caught by function_typical.
    * - The strobe sees the multiplier's series resistance
      - With the ramp flowing at the strobe, t carries about 12.6 mV of I times Rs, and the search settles near +4.3%.
      - high
@@ -29,7 +29,7 @@ Plan review
      - Resetting t pulls 5.1 pC from vcm, which dips about 150 mV; a joint release couples the pair's error into t.
      - high
      - a is held at its own level vhold, only during the 2 hold cycles, and released 14 cycles before t.
-     - calibrate prints vcm_droop_mv and a_resid_mv (a against vcm at the copier's sample instant). The planted fault that releases a with t is not built yet (pending).
+     - calibrate prints vcm_droop_mv, a_resid_mv and a_release_na at the copier's sample instant. The planted fault logic_hold_release, which releases a with t, is caught by function_typical.
    * - Three poles at three times crossover give about 35 degrees
      - 3 atan(1/3) is 55 degrees of lag, so the margin misses 50 degrees at the rule's own limit.
      - high
@@ -173,3 +173,8 @@ The first circuit was measured in its sign-off run and in the calibrate waveform
      - medium
      - The map is centred on the corner codes.
      - calibrate prints the code at every corner and sample.
+   * - The drawn core lost its phase margin
+     - With the extracted core the scaled loop kept 35 deg at ff_hot and code 31, where the schematic with estimated wire loads had 54 deg. The pair's drain d1 and the stage-3 gate g3p carried 60 to 200 fF of wiring against 10 to 20 fF estimated.
+     - high
+     - The layout groups each cascode and bias source with the branch that it serves and orders the groups on the spans of the most costly nets. The stage-3 p units and the pair were made smaller at the same W/L, and the hold switch uses lvt devices.
+     - stability and impedance on the extracted core at every corner (phase_margin, series_resistance); the design note on the phase margin of the core.
