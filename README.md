@@ -2,40 +2,46 @@
 
 Tokap is a self-calibrating multiplied capacitor for the type-II loop filter of a SKY130 clock-synthesis PLL. It presents 420 pF from a 15 pF cap_mim_m3_1 base capacitor through a current-mode multiplier with exponential current scaling (factor 1 + k1 k2 k3 = 28), and a successive-approximation search trims it at power-up. The filter around it is the usual one: the multiplied capacitor C1 in series with a 4 kOhm res_high_po, both shunted by a 40 pF MIM C2, with the zero at 95 kHz and the pole at 1.09 MHz. You use it where a plain 420 pF MIM array would take most of a lane's analog area.
 
-The multiplier senses the current of the base capacitor with a degenerated nfet_01v8 pair in unity-gain feedback (the sense output vo, joined to the capacitor's lower plate a) and copies it 27 times through three cascaded, cascoded mirror stages of ratio 3 into the filter node t. The chain resets its bias before stage 2, so the last stage carries only its class-A current. A 5-bit binary trim array in parallel with the last stage sets k3 from 0.78 to 1.22 of nominal, so Ceq runs from about 333 pF at code 0 to 512 pF at code 31 with 420 pF at code 15.5.
+The multiplier senses the current of the base capacitor with a degenerated nfet_01v8 pair in unity-gain feedback (the sense output vo, joined to the capacitor's lower plate a) and copies it 27 times through three cascaded, cascoded mirror stages of ratio 3 into the filter node t. Long pfet sources at the pair's drains take most of the tail current, so the loads, the sense output and the first stage carry only 1.7 uA and the chain's offset current stays small. A 5-bit binary trim array in parallel with the last stage sets k3, and the map is centred on the codes that the corners need. A current copier cancels the chain's offset during every trial, and a 5-bit sign-and-magnitude current DAC (tokap_odac), set by a search of its own after the last trial, keeps it cancelled once calibration is done.
+
+The core with its base capacitor is drawn by layout/tokap_cmul.tcl from the kit's device generators in Magic, and every bench simulates its extracted netlist.
 
 ## Block diagram
 
 ```
             cp (charge-pump pin)
              |
-        [iso switch]                                     tokap_lf
+        [iso switch]                                        tokap_lf
              |
    vctrl ----+---- C2 40p ---- vss
              |
              R 4k
              |
-   t --------+------------------+------------------+---------------------+
-   |         |                  |                  |                     |
- [reset]  tokap_ramp       tokap_comp inp     vok: tokap_az output   C 15p (to a), Cc 10p
- to vrst  30 uA, steered   inn = vthr          switch and offset         |
-          into t or dump       | q              copier at vx         tokap_cmul: pair, Msd,
-                               |                   |                  vo (joined to a),
-                               v                   vx <-- tokap_trim  3 mirror stages to vx
-                          tokap_cal (SAR, Icarus) ---> trim[4:0] cal hold rst az steer strobe iso done
-                          clk (gated by the kit's dlclkp) en rst_n
-                                   ^ nbias pbias ncas pcas vcm vhold rbias
-                                   tokap_bias <- iref
+   t --------+----------------+-----------------+----------------------+
+   |         |                |                 |                      |
+ [reset]  tokap_ramp     tokap_comp inp     vok: tokap_az output   C 15p (to a), Cc 10p
+ to vrst  30 uA, steered inn = vthr         switch and copier at vx     |
+          into t or dump     | q                 |                 tokap_cmul: pair, Msd,
+                             |             vx <-- tokap_trim        vo (joined to a),
+                             |             vx <-- tokap_odac        3 mirror stages to vx
+                             |             vx --> tokap_ocomp inp, inn = vthr, qx
+                             v                   v
+                        tokap_cal (SAR and offset search, Icarus) ---> trim[4:0] ofs[5:0] ...
+                        clk (gated by the kit's dlclkp) en rst_n
+                                 ^ nbias pbias ncas pcas vcm vhold rbias
+                                 tokap_bias <- iref
 ```
 
 | Cell | Function |
 |---|---|
-| tokap_cmul | multiplier core: pair with triode Msd, sense output vo, three mirror stages to vx, base capacitor, Cc at t, hold switch for a |
-| tokap_trim | 5-bit slices of the last stage, n and p together, switched at their cascode gates |
-| tokap_az | switch from vx to vok and the current copier that cancels the chain's offset during each reset |
-| tokap_bias | cascode bias from iref, vcm and vhold replicas of the pair, the ramp's reference, power-down |
-| tokap_ramp | cascoded 30 uA pfet source, steered into t during the ramp, off once done |
-| tokap_comp | StrongARM comparator with SR latch, no static current with its clock low |
+| tokap_cmul | multiplier core: pair with triode Msd, bias sources at its drains, sense output vo, three mirror stages to vx, base capacitor, Cc with its series resistor at t, hold switch for a; drawn |
+| tokap_trim | 5-bit slices of the last stage, n and p together, switched at their cascode gates; written by tokap_trim.py |
+| tokap_az | switch from vx to vok and the current copier that cancels the chain's offset during each trial |
+| tokap_odac | sign-and-magnitude current DAC at vx that keeps the offset cancelled once done; written by tokap_odac.py |
+| tokap_ocomp | StrongARM comparator that judges vx against vthr for the offset search, with a clear switch on vx |
+| tokap_bias | cascode bias from iref, vcm from a replica of the pair, a follower for vhold, the ramp's reference, power-down |
+| tokap_ramp | 30 uA pfet source from a three-device copy of the reference, steered into t during the ramp, off once done |
+| tokap_comp | StrongARM comparator with sampled inputs and an SR latch, no static current with its clock low |
 | tokap_lf | R, C2, the isolation switch from cp and the reset switch to vrst |
 | tokap_cal | calibration logic, rtl/tokap_cal.sv |
 | tokap_top | wiring only, with the kit's clock-gate cell and buffers between the logic and the blocks |
@@ -63,61 +69,93 @@ With the filter isolated from cp, every trial resets t to vrst, holds a at vhold
 
 | Step of a trial | Cycles | t | a | ramp | copier |
 |---|---|---|---|---|---|
-| Hold | 5 | held at vrst | held at vhold | dump | vx joined |
-| Settle | 7 | held | free | dump | vx joined |
+| Hold | 3 | held at vrst | held at vhold | dump | vx joined |
+| Settle | 5 | held | free | dump | vx joined |
 | Auto-zero | 8 | held | free | dump | vx open, tracking |
 | Reconnect | 1 | held | free | dump | holds, vx joined |
 | Ramp | 52 | free | free | into t | holds |
 | Stop | 2 | free | free | dump | holds |
 | Strobe | 1 | judged | free | dump | holds |
 
-The search takes 2 synchroniser cycles, 8 start cycles and five trials of 76 cycles, 39.1 us from en. en is a level: en low clears the logic asynchronously and its release is synchronised, so any pulse restarts the search. Once done, the ramp, the copier and the comparator are idle, cp is joined to vctrl, and the logic's clock is stopped by the kit's clock-gate cell.
+After the fifth strobe the copier is switched off and vx stays open from t while the offset search sets tokap_odac. Each of its six decisions takes three cycles: vx is cleared to vthr, the remaining offset moves it for one cycle, and tokap_ocomp judges it against vthr. The first decision sets the sign and the other five the magnitude, with half a step of current against the correction while the magnitude is judged, so that the code found is the nearest one. The ramp stays on, steered to its dump, until done, because switching its bias off disturbs vcm.
+
+The search takes 2 synchroniser cycles, 8 start cycles, five trials of 72 cycles and 18 search cycles, 38.9 us from en. en is a level: en low clears the logic asynchronously and its release is synchronised, so any pulse restarts the search. Once done, the ramp, the copier and both comparators are idle, tokap_odac keeps its code, cp is joined to vctrl, and the logic's clock is stopped by the kit's clock-gate cell.
+
+## Layout
+
+layout/tokap_cmul.tcl reads circuits/tokap_cmul.spice and draws every device with the kit's generators, one finger a cell. Fingers of mirror devices that share a gate are interleaved between two dummies, and the input pair is laid out in a common-centroid order. Each finger brings its source, drain, gate and body up on metal3 into a channel of metal2 tracks above its row, and a net that spans rows joins its tracks on metal4. The groups are ordered so that the nets whose load costs the scaled loop most phase margin (d1 above all) stay short. The MIM units sit in a line above the top channel. `make layout` writes build/layout/tokap_cmul.gds, and signoff/tokap_cmul.toml checks it alone: DRC in Magic and in the kit's KLayout deck, LVS, extraction, and the current gain of the mirror chain on the extracted core. doc/tokap_cmul_layout.png is drawn from the GDS by `make layout-plot` (layout/plot_layout.py).
+
+![tokap_cmul layout](doc/tokap_cmul_layout.png)
 
 ## Results
 
-All figures below are from `signoff run signoff/tokap.toml` on this revision, on the schematic (nothing is drawn or extracted yet, and the model is not built). Where a row covers several corners, codes or mismatch samples, the worst value is given.
+All figures below are from `signoff run signoff/tokap.toml` on this revision, with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The Python model and the logic's flow are not built yet. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
 
-| Row | Limit | Result | Corners | Status |
-|---|---|---|---|---|
-| Ceq error after calibration, typical (function_typical) | 4% | 1.17% (code 14, 415.1 pF) | tt | met |
-| Ceq error after calibration, every corner (function_corners) | 4% | 4.76% | ss_cold; tt 1.17%, ff_hot 2.10% | missed at ss_cold |
-| Ceq error with mismatch (ceq_calibrated) | 4% | 53% | 10 samples at each corner, 17 of 30 outside | missed |
-| Calibration time (calibration_time) | 40 us | 39.1 us | all | met |
-| Quiescent current (quiescent_current) | 250 uA | 177 uA | tt | met |
-| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.197 uA | worst at ff_hot | met |
-| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 67.5 to 91.0 | worst at ff_hot | missed at ff_hot |
-| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 260.6 to 307.9 | worst at ff_hot | missed at ff_hot |
-| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.64 MOhm or more | all, codes 0, 16, 31 | met |
-| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 931 Ohm or less | all, codes 0, 16, 31 | met |
-| Phase margin, scaled output (phase_margin) | 50 deg min | 59.2 deg | worst at ff_hot, codes 0 and 31 | met |
-| Phase margin, sense output (phase_margin_follower) | 50 deg min | 98.4 deg | worst at tt | met |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | RTL | met |
-| Model agreement, flow rows | | not built yet | | pending |
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Ceq error after calibration, typical (function_typical) | 4% | 0.44% (code 11, 421.8 pF) | met |
+| Ceq error after calibration, every corner (function_corners) | 4% | 1.22% at ss_cold | met |
+| Ceq error with mismatch (ceq_calibrated) | 4% | 3.67% (tt sample 9); -3.02% to +3.67% over the 30 samples | met |
+| Ceq error with mismatch, stretch | 2% | 4 of 30 samples outside | printed |
+| Calibration time (calibration_time) | 40 us | 38.90 us | met |
+| Quiescent current (quiescent_current) | 250 uA | 157.7 uA at tt | met |
+| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.20 uA at ff_hot | met |
+| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 32.9 to 61.3, codes 0, 16 and 31 | met; the 50 nV/rtHz stretch is missed at ff_hot |
+| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 71.7 to 115.4 uV | met |
+| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.62 MOhm at ss_cold, t = 0.8 V | met |
+| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 948.5 Ohm at ff_hot, code 0 | met |
+| Phase margin, scaled output (phase_margin) | 50 deg min | 54.3 deg at ff_hot, code 31 | met |
+| Phase margin, sense output (phase_margin_follower) | 50 deg min | 97.9 deg | met |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | met |
+| Model agreement, flow rows | | not built yet | pending |
 
-The spread before trim, at the middle code, ran from -19% to +28% over the corners and mismatch samples (stretch row ceq_untrimmed); at tt without mismatch it was +1.0%. Every row that is missed or not built stands in signoff/pending with its reason. The calibrate bench also prints the code, the class-A margin of the last stage (68.8% of its bias at tt), the residual offset after auto-zero (-122 nA at tt), vcm's droop (9 mV), a against vcm at the copier's sample instant (-1.4 mV) and t just before and after the ramp stops (0.954 V and 0.936 V at tt).
+The project's own rows hold the block budgets of the architecture:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| calibration_time_margin | 39 us | 38.90 us | met |
+| offset_after_done, the DC current into t once done | 0.5 uA | 1.02 uA (4 of 30 samples outside) | missed |
+| copier_residual and copier_residual_corners | 60 nA | 174 nA at tt, up to 189 nA at ff_hot | missed |
+| chain_offset_code0, 16 and 31 (sigma) | 2 uA | 2.05 to 2.89 uA at tt, up to 3.94 uA at ss_cold | missed |
+| chain_offset_systematic | ±1 uA | 0.74 uA at ss_cold | met |
+| follower_offset (sigma) | 4 mV | 2.49 mV | met |
+| factor_spread (sigma/mean) | 2% | 1.60% | met |
+| copier_phase_margin | 50 deg min | 88.3 deg | met |
+| frozen_noise, .noise estimate | 60 nA | 110 to 186 nA | missed |
+| ramp_corner_error | 0.3% | 0.08% | met |
+| ramp_mismatch (sigma) | 0.2% | 0.136% | met |
+| comp_offset (sigma) | 0.45 mV | 0.368 mV | met |
+| comp_decision, comp_resolves | 50 ns, 1 | 22.0 ns, 1 | met |
+
+signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.40 to 20.63 against 19.8 to 21.8). The drawn core measures 550.8 x 139.8 um. The spread before trim, at the middle code, ran from -7.6% to +18.2% over the corners and samples, and the corners ended on codes 4, 11 and 20. The calibrate bench also prints the offset code, the class-A margin of the last stage (39.5% of its bias at ff_hot), the residual offset after auto-zero, a's release current at the copier's sample (-2.6 to -3.3 uA, against the 30 nA that the architecture budgets), vcm's droop (17 to 44 mV) and t just before and after the ramp stops (0.954 V and 0.937 V at tt). The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, run on the schematic core before its last retune.
+
+Every row that is missed or not built stands in signoff/pending with its reason. The whole sign-off takes about 37 minutes on 8 cores, most of it the 33 calibrate runs.
 
 ## Commands
 
-You need the `signoff` command (the project's sign-off tool, installed on the design machines; `signoff help`), ngspice 45 with d_cosim, Icarus Verilog with libvvp, GNU make and Python 3 with numpy, scipy and pytest. The kit is sky130A under $PDK_ROOT.
+You need the `signoff` command (the project's sign-off tool, installed on the design machines; `signoff help`), ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic with the sky130A tech files, GNU make and Python 3 with numpy, scipy and pytest. The kit is sky130A under $PDK_ROOT.
 
-Run the main job, the whole circuit calibrating from power-up at the typical corner, which prints the code found, Ceq at 10 kHz, the error and the calibration time (about 7 minutes):
+Run the main job, the whole circuit calibrating from power-up at the typical corner with the extracted core, which prints the code found, Ceq at 10 kHz, the error and the calibration time (about 8 CPU minutes):
 
     make typical
 
-Run the tests, which build the logic and the generated netlist, run the pytest tests and then `signoff run` on every configuration in signoff/, and print the pending list:
+Run the tests, which build the logic, the generated netlists and the layout, run the pytest tests and then `signoff run` on every configuration in signoff/, and print the pending list:
 
     make test
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row of the specification that is not met or not built yet, with its reason.
 
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and rewrites the crossings page in doc/, and `make layout-plot` redraws the layout plot.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, SPICE; tokap_trim.spice is written by tokap_trim.py |
+| circuits/ | one block a file, SPICE; tokap_trim.spice and tokap_odac.spice are written by their .py scripts |
+| layout/ | the Magic script that draws tokap_cmul, and the plot script |
 | rtl/ | tokap_cal.sv and its self-checking testbench |
-| benches/ | ngspice decks, the logic bench and the impedance post script |
+| benches/ | ngspice decks, the logic bench, the impedance post script and the crossings script |
 | model/ | the impedance extraction |
-| signoff/ | tokap.toml, the locked tokap.limits.toml and pending |
+| signoff/ | tokap.toml, the locked tokap.limits.toml, tokap_cmul.toml for the drawn core, and pending |
 | tests/ | pytest tests, cases/, faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, error budget, crossings, design notes, the layout plot |

@@ -8,7 +8,7 @@ At 0.5 V the last stage's n cascode sat in triode: ncas put its source at 0.39 V
 
 ## Fix
 
-- The stage-3 units and the trim slices are wider (pfet 6/1.5 µm, nfet 4/1 µm, W/L = 4), which brings their Vdsat near 0.2 V. The trim script follows through P_UNIT and N_UNIT.
+- The stage-3 units and the trim slices are wider (pfet 6/1.5 µm, later 5/1.25 µm at the same W/L for phase margin, nfet 4/1 µm, W/L = 4), which brings their Vdsat near 0.2 V. The trim script follows through P_UNIT and N_UNIT.
 - The ncas diode in tokap_bias is W = 0.5 um instead of 0.42 um. A wider diode (0.7 um) met 0.5 V at ff_hot, but it put the stage-1 and stage-2 nMOS bottoms in triode at ss_cold and moved k by 6%.
 
 Figures on the schematic, lowest of the nine sweeps (`signoff sim signoff/tokap.toml impedance --corner CORNER`):
