@@ -129,7 +129,7 @@ The project's own rows hold the block budgets of the architecture:
 
 signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.40 to 20.63 against 19.8 to 21.8). The drawn core measures 550.8 x 139.8 um. The spread before trim, at the middle code, ran from -7.6% to +18.2% over the corners and samples, and the corners ended on codes 4, 11 and 20. The calibrate bench also prints the offset code, the class-A margin of the last stage (39.5% of its bias at ff_hot), the residual offset after auto-zero, a's release current at the copier's sample (-2.6 to -3.3 uA, against the 30 nA that the architecture budgets), vcm's droop (17 to 44 mV) and t just before and after the ramp stops (0.954 V and 0.937 V at tt). The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, run on the schematic core before its last retune.
 
-Every row that is missed or not built stands in signoff/pending with its reason. The whole sign-off takes about 37 minutes on 8 cores, most of it the 33 calibrate runs.
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone takes 29 minutes on 8 cores (197 CPU minutes), most of it the 33 calibrate runs.
 
 ## Commands
 
