@@ -56,16 +56,18 @@ xpac d1 pcas d1c vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xpb d2c d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbc d2 pcas d2c vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* side b turned round to an nmos diode, 4 um2 at W/L = 0.25
+* side b turned round to an nmos diode, 16 um2 at W/L = 0.25
+* The nb units are large because xcnb loads nb anyway, and their gate capacitance is taken
+* out of xcnb. xvon and xs1n reach vx with the chain's full gain.
 xpbm pbm d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbmc nb pcas pbm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb nbc nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb nbc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbc nb ncas nbc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense output vo
 xvop vop d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvopc vo pcas vop vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvon von nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvon von nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvonc vo ncas von vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 1, x3, into the stage-2 diodes without a reset
@@ -73,21 +75,23 @@ xs1p1 s1p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xs1p2 s1p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1p3 s1p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1pc n2 pcas s1p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xs1n1 s1n nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n2 s1n nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n3 s1n nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1n1 s1n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1n2 s1n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1n3 s1n nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1nc p2 ncas s1n vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* stage 2 input diodes, 5.1 uA in 4 um2 units
+* stage 2 input diodes, 5.1 uA
+* The p half sits on side b, behind nb's roll-off, so its units are 16 um2 (W/L = 1) against
+* the lvt pfet's mismatch. The n half is on side a, where n2 must stay fast, and keeps 4 um2.
 xn2 n2c n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2c n2 ncas n2c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp2 p2c p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 p2c p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2c p2 pcas p2c vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * stage 2, x3, cascoded; each half crosses over to the other polarity
-xs2p1 s2p p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2p2 s2p p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2p3 s2p p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2p1 s2p p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2p2 s2p p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2p3 s2p p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2pc g3n pcas s2p vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xs2n1 s2n n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2n2 s2n n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -141,8 +145,9 @@ xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 
 * n-path roll-off
 * The side-b half reaches vx through one more mirror than side a. Slowing it well below
-* crossover (1.35 pF) leaves the loop with a single path there, which is worth about
-* 15 deg at ff_hot; the series resistance at 1 MHz pays about 30 Ohm for it.
-xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* crossover leaves the loop with a single path there, which is worth about 15 deg at
+* ff_hot; the series resistance at 1 MHz pays for it. The MIM is 0.65 pF, because the larger
+* units on nb and p2 already slow side b.
+xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 .ends

@@ -63,3 +63,7 @@ Figures on the extracted core, with every other block on its schematic and tokap
 | ff_hot | 76.5 | 54.1 | 97.9 | 89.9 | 948 |
 
 Together the changes lower the parallel resistance at ss_cold by about 3% (1.86 MOhm at code 31 and t = 0.5 V, against 1.93 MOhm), because the p bottom devices under the L = 2 µm cascode are shorter. At t = 0.8 V and ss_cold the impedance testbench reads 0.22 to 0.35 MOhm, and it reads the same with the original core (0.23 MOhm at code 31), so that dip does not come from these changes.
+
+## Side b enlarged for matching
+
+The nb units (xnb, xvon, xs1n) and the p2 units (xp2, xs2p) were made four times larger at the same W/L to lower the chain offset (see the note on matching of the multiplier core, attempt 2). Their gate capacitance slows side b further, which raised the phase margin at ff_hot and code 31 to 60.8 deg but the series resistance at ff_hot to 980.8 Ohm with xcnb at 22.5 × 22.5 µm. xcnb is now 18 × 18 µm (about 0.65 pF). On the extracted core the scaled loop keeps 58.1 deg at ff_hot, 60.8 deg at ss_cold and 62.3 deg at tt, and the series resistance at ff_hot is 933.5 Ohm (`signoff sim signoff/tokap.toml stability --corner tt,ss_cold,ff_hot -j 1 --out build/fin_stab`, the same for impedance).
