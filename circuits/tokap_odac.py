@@ -34,9 +34,10 @@ def nand_lines(tag, first, second, output):
 
 def steer_lines(tag, node, units, polarity):
     """Transmission gate from a cascode drain to vx while on{tag} is high, dump otherwise"""
+    pass_model = "pfet_01v8_lvt" if polarity == "p" else "pfet_01v8"
     lines = [
         device(f"xsn{tag}", "vx", f"on{tag}", node, "vss", "nfet_01v8", 0.42 * units, SWITCH_LENGTH),
-        device(f"xsp{tag}", "vx", f"on{tag}b", node, "vdd", "pfet_01v8", 0.84 * units, SWITCH_LENGTH),
+        device(f"xsp{tag}", "vx", f"on{tag}b", node, "vdd", pass_model, 0.84 * units, SWITCH_LENGTH),
     ]
     if polarity == "n":
         lines.append(device(f"xdp{tag}", node, f"on{tag}", "vdd", "vdd", "pfet_01v8", 0.84 * units, SWITCH_LENGTH))

@@ -67,7 +67,7 @@ xsnn0 vx onn0 cn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 
 xspn0 vx onn0b cn0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdpn0 cn0 onn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsnp0 vx onp0 cp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xspp0 vx onp0b cp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xspp0 vx onp0b cp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdnp0 cp0 onp0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1, 2 units each way
@@ -94,7 +94,7 @@ xsnn1 vx onn1 cn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 
 xspn1 vx onn1b cn1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdpn1 cn1 onn1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xsnp1 vx onp1 cp1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xspp1 vx onp1b cp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xspp1 vx onp1b cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdnp1 cp1 onp1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 2, 4 units each way
@@ -125,7 +125,7 @@ xsnn2 vx onn2 cn2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 
 xspn2 vx onn2b cn2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xdpn2 cn2 onn2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xsnp2 vx onp2 cp2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xspp2 vx onp2b cp2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xspp2 vx onp2b cp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xdnp2 cp2 onp2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * bit 3, 8 units each way
@@ -164,7 +164,7 @@ xsnn3 vx onn3 cn3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 
 xspn3 vx onn3b cn3 vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xdpn3 cn3 onn3 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xsnp3 vx onp3 cp3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xspp3 vx onp3b cp3 vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
+xspp3 vx onp3b cp3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
 xdnp3 cp3 onp3b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * bit 4, 16 units each way
@@ -219,7 +219,7 @@ xsnn4 vx onn4 cn4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.35 ad=1.949 as=1.949 pd
 xspn4 vx onn4b cn4 vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.35 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xdpn4 cn4 onn4 vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.35 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xsnp4 vx onp4 cp4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xspp4 vx onp4b cp4 vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.35 ad=3.898 as=3.898 pd=27.46 ps=27.46
+xspp4 vx onp4b cp4 vdd sky130_fd_pr__pfet_01v8_lvt w=13.44 l=0.35 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xdnp4 cp4 onp4b vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.35 ad=1.949 as=1.949 pd=14.02 ps=14.02
 
 * half step against the sign, two units in series each way
@@ -246,7 +246,7 @@ xsnnh vx onnh cnh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 
 xspnh vx onnhb cnh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdpnh cnh onnh vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsnph vx onph cph vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xspph vx onphb cph vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xspph vx onphb cph vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdnph cph onphb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load

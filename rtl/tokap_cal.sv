@@ -11,7 +11,7 @@ module tokap_cal #(
     parameter int RAMP_CYCLES = 52,
     parameter int STOP_CYCLES = 2,
     parameter int STROBE_CYCLES = 1,
-    parameter int CLEAR_CYCLES = 1,
+    parameter int CLEAR_CYCLES = 6,
     parameter int OPEN_CYCLES = 1,
     parameter int JUDGE_CYCLES = 1
 ) (
@@ -80,6 +80,8 @@ module tokap_cal #(
     logic [1:0] sync;
     logic released;
     logic clear_n;
+    logic clear_step;
+    logic clear_late;
 
     // Clear on en low as well as on rst_n. The analog blocks lose power the
     // moment en falls, and a trial run through such a gap would be misjudged.
@@ -116,8 +118,10 @@ module tokap_cal #(
     // Advance the search
     // vx stays open from t through the whole offset search, because charge
     // that vx gathered and then dumped into t would upset the core for longer
-    // than a cycle. Each decision clears vx to vthr, lets the offset move it
-    // for a cycle and judges it against vthr. ofs is sign and magnitude, and
+    // than a cycle. vx is first held at vthr for CLEAR_CYCLES while the
+    // copier's turn-off settles. Each decision then lets the offset move vx
+    // for a cycle and judges it against vthr, and vx is cleared again in the
+    // second half of the judge cycle. ofs is sign and magnitude, and
     // ofs[5] high sources current into vx. The first decision, with the
     // correction off, finds the sign (rising is high when the offset lifts
     // vx). Each later one keeps its magnitude bit while vx still moves the
@@ -182,7 +186,7 @@ module tokap_cal #(
                             end
                             ofs_bit_next = ofs_bit >> 1;
                             if (ofs_bit[0]) step_next = DONE;
-                            else step_next = CLEAR;
+                            else step_next = OPEN;
                         end
                         default: step_next = IDLE;
                     endcase
@@ -216,7 +220,7 @@ module tokap_cal #(
             az <= 1'b0;
             steer <= 1'b0;
             strobe <= 1'b0;
-            clearx <= 1'b0;
+            clear_step <= 1'b0;
             strobex <= 1'b0;
             iso <= 1'b1;
             done <= 1'b0;
@@ -237,11 +241,23 @@ module tokap_cal #(
             az <= step_next == AUTOZERO || searching(step_next);
             steer <= step_next == RAMP;
             strobe <= step_next == STROBE;
-            clearx <= step_next == CLEAR;
+            clear_step <= step_next == CLEAR;
             strobex <= step_next == JUDGE;
             iso <= step_next != DONE;
             done <= step_next == DONE;
         end
     end
+
+    // Clear vx in the second half of each judge cycle
+    // tokap_ocomp has latched its decision by the falling edge, and its SR
+    // latch holds it while vx is cleared. clear_late changes only on falling
+    // edges and clear_step and strobex only on rising ones, so clearx cannot
+    // glitch.
+    always_ff @(negedge clk or negedge clear_n) begin
+        if (!clear_n) clear_late <= 1'b0;
+        else clear_late <= step == JUDGE;
+    end
+
+    assign clearx = clear_step | (clear_late & strobex);
 
 endmodule

@@ -16,7 +16,8 @@ module tokap_cal_tb;
     localparam int STROBE_CYCLES = 1;
     localparam int TRIAL_STEPS = 7;
     localparam int TRIALS = 5;
-    localparam int SEARCH_STEPS = 3;
+    localparam int CLEAR_CYCLES = 6;
+    localparam int DECISION_STEPS = 2;
     localparam int DECISIONS = 6;
     localparam int TOTAL_CYCLES = 388;
     localparam int DONE_WATCH_CYCLES = 20;
@@ -214,21 +215,20 @@ module tokap_cal_tb;
         endcase
     endfunction
 
-    // Describe the steps of an offset decision
+    // Describe the offset search
+    // clearx rises again in the second half of each judge cycle, after the
+    // check point at the falling edge; the clear watcher below covers it.
+    function automatic logic [10:0] clear_flags();
+        return flags(1, 0, 0, 0, 1, 0, 0, 1, 0, 1, 0);
+    endfunction
+
     function automatic string search_name(input int index);
-        case (index)
-            0: return "clear";
-            1: return "open";
-            default: return "judge";
-        endcase
+        return index == 0 ? "open" : "judge";
     endfunction
 
     function automatic logic [10:0] search_flags(input int index);
-        case (index)
-            0: return flags(1, 0, 0, 0, 1, 0, 0, 1, 0, 1, 0);
-            1: return flags(1, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0);
-            default: return flags(1, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0);
-        endcase
+        if (index == 0) return flags(1, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0);
+        return flags(1, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0);
     endfunction
 
     // Find the cycle of a step
@@ -248,8 +248,8 @@ module tokap_cal_tb;
     endfunction
 
     function automatic int cycle_in_search(input int decision, input int step);
-        return SYNC_CYCLES + START_CYCLES + TRIALS * trial_cycles() + SEARCH_STEPS * decision
-            + step + 1;
+        return SYNC_CYCLES + START_CYCLES + TRIALS * trial_cycles() + CLEAR_CYCLES
+            + DECISION_STEPS * decision + step + 1;
     endfunction
 
     // Record a failure
@@ -327,9 +327,11 @@ module tokap_cal_tb;
 
         offset_code = 6'd0;
         rising = 1'b0;
+        expect_step(label, "offset clear", CLEAR_CYCLES, kept, 6'd0, clear_flags());
+        if (cycle_number == stop_cycle) return;
         for (int decision = 0; decision < DECISIONS; decision++) begin
             trial_ofs = decision == 0 ? 6'd0 : offset_code | (6'b100000 >> decision);
-            for (int step = 0; step < SEARCH_STEPS; step++) begin
+            for (int step = 0; step < DECISION_STEPS; step++) begin
                 expect_step(label, $sformatf("offset decision %0d %s", decision,
                                              search_name(step)),
                             1, kept, trial_ofs, search_flags(step), decision != 0);
@@ -370,6 +372,17 @@ module tokap_cal_tb;
     endtask
 
     always @(posedge done) done_time = $realtime;
+
+    // Watch the clear of vx around each judge
+    // The clear must stay off while tokap_ocomp resolves, at the start of a
+    // judge cycle, and be on in its second half.
+    always @(clk_free)
+        if (!reset_test) begin
+            #10;
+            if (strobex === 1'b1 && clearx !== !clk_free)
+                fail(clk_free ? "clearx high at the start of a judge cycle"
+                              : "vx not cleared in the second half of a judge cycle");
+        end
 
     // Step to a point within a cycle
     task automatic after_edge(input real delay_ns);
@@ -416,16 +429,21 @@ module tokap_cal_tb;
         restart($sformatf("code_%0d_offset_%0d", code, magnitude));
     endtask
 
-    // Drop en at a given cycle and check the clear
-    task automatic drop_en_at(input string name, input int stop_at);
-        int reached;
+    // Restart and follow the search up to a given cycle
+    task automatic restart_until(input string label, input int stop_at);
         after_edge(20);
         en = 1'b0;
-        expect_step("en falling", "en low", 3, 5'd0, 6'd0, idle_flags());
+        expect_step(label, "en low", 3, 5'd0, 6'd0, idle_flags());
         after_edge(20);
         en = 1'b1;
         release_time = $realtime;
-        check_search($sformatf("en_falling_in_%s", name), stop_at);
+        check_search(label, stop_at);
+    endtask
+
+    // Drop en at a given cycle and check the clear
+    task automatic drop_en_at(input string name, input int stop_at);
+        int reached;
+        restart_until($sformatf("en_falling_in_%s", name), stop_at);
         reached = cycle_number;
         #10 en = 1'b0;
         #1 check_cleared($sformatf("en falling in %s", name));
@@ -511,13 +529,7 @@ module tokap_cal_tb;
         // Glitch en low during a trial and during the offset search
         aim_at(19);
         aim_offset(-22);
-        after_edge(20);
-        en = 1'b0;
-        expect_step("glitch", "en low", 3, 5'd0, 6'd0, idle_flags());
-        after_edge(20);
-        en = 1'b1;
-        release_time = $realtime;
-        check_search("glitch_between_edges", cycle_in_trial(1, 4, 20));
+        restart_until("glitch_between_edges", cycle_in_trial(1, 4, 20));
         #10 en = 1'b0;
         #1 check_cleared("glitch between edges, en low");
         #19 en = 1'b1;
@@ -570,10 +582,13 @@ module tokap_cal_tb;
             drop_en_at(step_name(step), stop_at);
         end
 
-        // Drop en in each step of the offset search
-        for (int step = 0; step < SEARCH_STEPS; step++) begin
-            aim_at(27 - 5 * step);
-            aim_offset(11 - 9 * step);
+        // Drop en in the clear and in each step of an offset decision
+        aim_at(27);
+        aim_offset(11);
+        drop_en_at("offset_clear", cycle_in_search(0, 0) - CLEAR_CYCLES / 2);
+        for (int step = 0; step < DECISION_STEPS; step++) begin
+            aim_at(22 - 5 * step);
+            aim_offset(2 - 9 * step);
             stop_at = cycle_in_search(2 * step + 1, step);
             drop_en_at($sformatf("offset_%s", search_name(step)), stop_at);
         end
