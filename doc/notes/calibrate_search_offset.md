@@ -24,7 +24,17 @@ The DC current into t once done was still drifting 4 us after done (0.44 uA at 1
 ## Attempts
 
 1. The p bits of tokap_odac pass their current to vx through a transmission gate whose pfet was a standard-Vt device. At ss_cold its Vt with body effect is about 1.2 V, so for vx above 0.85 V the cascode drain had to rise to 1.22 V and the p cascodes sat at the edge of triode (see the note on the offset DAC's sourcing switch). The pfet of the p bits' gates is now pfet_01v8_lvt. In an op sweep of tokap_bias and tokap_odac alone (schematic, full scale sourcing, cal low), the cascode drain now follows vx within 6 mV from 0.5 to 1.25 V at ss_cold, and the full scale moves by 10 nA over that range. With the search as it stood, the search testbench at ff_hot gave code -0 and 0.44 uA into t once done (extracted core, from a copy of the search testbench with one wrdata line added for the waveforms, run by `signoff sim` at ff_hot). The baseline run before the change gave the same 0.44 uA (`signoff sim signoff/tokap.toml search --corner ff_hot --out build/s0_ff_hot`), so the switch was not what limited the search at ff_hot.
-2. The search now holds vx at vthr for 6 cycles after copy falls before the sign decision, so that the copier's turn-off has 600 ns to die away. The cycles are paid for by clearing vx in the second half of each judge cycle instead of in a cycle of its own, so each decision takes two cycles and the search still takes 18 (6 + 6 x 2) and calibration 388 cycles. tokap_ocomp has latched by the falling edge, and its SR latch holds the decision while vx is cleared. The clear in the second half is the AND of a falling-edge flip-flop and strobex, each changing on a different edge, so clearx cannot glitch. The logic testbench checks that clearx is low 10 ns after the rising edge of every judge cycle and high 10 ns after its falling edge, and it drops en in the clear and in each step of a decision. The confirming run is `signoff sim signoff/tokap.toml calibrate --corner tt -j 1 --out build/c1_tt` (extracted core, no mismatch). It found trim code 11 and offset code +1 and left -0.160 uA into t once done, against -0.549 uA (offset code -0, a wrong sign) in the last whole sign-off. The same run gave a Ceq error of 0.45%, 38.90 us to done, 158.0 uA of quiescent current and 0.090 uA of idle current in the calibration blocks. It was not run over the mismatch samples or at ss_cold and ff_hot.
+2. The search now holds vx at vthr for 6 cycles after copy falls before the sign decision, so that the copier's turn-off has 600 ns to die away. The cycles are paid for by clearing vx in the second half of each judge cycle instead of in a cycle of its own, so each decision takes two cycles and the search still takes 18 (6 + 6 x 2) and calibration 388 cycles. tokap_ocomp has latched by the falling edge, and its SR latch holds the decision while vx is cleared. The clear in the second half is the AND of a falling-edge flip-flop and strobex, each changing on a different edge, so clearx cannot glitch. The logic testbench checks that clearx is low 10 ns after the rising edge of every judge cycle and high 10 ns after its falling edge, and it drops en in the clear and in each step of a decision. The confirming run is `signoff sim signoff/tokap.toml calibrate --corner tt -j 1 --out build/c1_tt` (extracted core, no mismatch). It found trim code 11 and offset code +1 and left -0.160 uA into t once done, against -0.549 uA (offset code -0, a wrong sign) in the last whole sign-off. The same run gave a Ceq error of 0.45%, 38.90 us to done, 158.0 uA of quiescent current and 0.090 uA of idle current in the calibration blocks. The same command went on to the first four mismatch samples at tt before it was stopped:
+
+| tt | Sign-off before the attempts: code, uA | After attempts 1 and 2: code, uA |
+|---|---|---|
+| nominal | -0, -0.549 | +1, -0.160 |
+| sample 1 | -3, 0.576 | -4, 0.194 |
+| sample 2 | -7, 0.293 | -8, -0.112 |
+| sample 3 | -12, 0.114 | -16, -1.493 |
+| sample 4 | -0, 0.299 | 0, 0.299 |
+
+Three runs improved and sample 3 got much worse. There the MSB was kept and every lower bit rejected, which points at the first magnitude decision, the one that follows the sign decision directly now that the six clear cycles come before the sign. The design was not returned to its state before attempt 2, because neither state has been run over the samples at ss_cold and ff_hot. The next step is the search testbench at tt sample 3 with both versions of the logic, and the whole row over its 30 samples.
 
 | Run | Search | odac_code | idc_done_ua |
 |---|---|---|---|
