@@ -416,16 +416,21 @@ module tokap_cal_tb;
         restart($sformatf("code_%0d_offset_%0d", code, magnitude));
     endtask
 
-    // Drop en at a given cycle and check the clear
-    task automatic drop_en_at(input string name, input int stop_at);
-        int reached;
+    // Restart and follow the search up to a given cycle
+    task automatic restart_until(input string label, input int stop_at);
         after_edge(20);
         en = 1'b0;
-        expect_step("en falling", "en low", 3, 5'd0, 6'd0, idle_flags());
+        expect_step(label, "en low", 3, 5'd0, 6'd0, idle_flags());
         after_edge(20);
         en = 1'b1;
         release_time = $realtime;
-        check_search($sformatf("en_falling_in_%s", name), stop_at);
+        check_search(label, stop_at);
+    endtask
+
+    // Drop en at a given cycle and check the clear
+    task automatic drop_en_at(input string name, input int stop_at);
+        int reached;
+        restart_until($sformatf("en_falling_in_%s", name), stop_at);
         reached = cycle_number;
         #10 en = 1'b0;
         #1 check_cleared($sformatf("en falling in %s", name));
@@ -511,13 +516,7 @@ module tokap_cal_tb;
         // Glitch en low during a trial and during the offset search
         aim_at(19);
         aim_offset(-22);
-        after_edge(20);
-        en = 1'b0;
-        expect_step("glitch", "en low", 3, 5'd0, 6'd0, idle_flags());
-        after_edge(20);
-        en = 1'b1;
-        release_time = $realtime;
-        check_search("glitch_between_edges", cycle_in_trial(1, 4, 20));
+        restart_until("glitch_between_edges", cycle_in_trial(1, 4, 20));
         #10 en = 1'b0;
         #1 check_cleared("glitch between edges, en low");
         #19 en = 1'b1;
