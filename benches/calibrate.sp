@@ -133,6 +133,7 @@ save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.
 + v(xtop.vcm) v(xtop.steer) v(xtop.az) v(xtop.strobe) v(xtop.rst) v(xtop.hold)
 + v(l_ofs0) v(l_ofs1) v(l_ofs2) v(l_ofs3) v(l_ofs4) v(l_ofs5) v(xtop.vx) v(xtop.strobex)
 + i(vcore) i(vcal) i(vamr) i(vamcp) i(vamrn) i(vamrp)
+save v(iref) v(xtop.pbias) v(l_cal)
 tran 200n 400u
 
 * half-supply level for edges
@@ -213,12 +214,15 @@ echo "resid_offset_abs_na = $&resid_offset_abs_na"
 
 * a's release current at vx when the copier samples, 27 C da/dt over the last
 * auto-zero cycle, the worst of the five trials
+* The window ends 2 ns before az's edge, since the edge itself kicks a by about 0.5 mV
+* as the copier lets go, which is no part of a's settling.
 let a_release_na = 0
 let trial = 1
 while trial le 5
   meas tran t_azk when v(xtop.az)=$&vhalf fall=$&trial
-  let t_azk0 = t_azk - 100n
-  meas tran a_k1 find v(xtop.a) at=t_azk
+  let t_azk1 = t_azk - 2n
+  let t_azk0 = t_azk1 - 100n
+  meas tran a_k1 find v(xtop.a) at=$&t_azk1
   meas tran a_k0 find v(xtop.a) at=$&t_azk0
   let release_k = 27*15p*(a_k1 - a_k0)/100n*1e9
   if abs(release_k) gt abs(a_release_na)
@@ -238,6 +242,18 @@ meas tran vcm_start find v(xtop.vcm) at=$&t_first
 meas tran vcm_min min v(xtop.vcm) from=$&t_first to=t_done
 let vcm_droop_mv = (vcm_start - vcm_min)*1e3
 echo "vcm_droop_mv = $&vcm_droop_mv"
+
+* kick of cal's rise on iref and pbias, against their levels at the last strobe
+meas tran t_cal when v(l_cal)=$&vhalf rise=1
+let t_kick = t_cal + 2u
+meas tran iref_max max v(iref) from=t_cal to=$&t_kick
+meas tran pbias_min min v(xtop.pbias) from=t_cal to=$&t_kick
+meas tran iref_end find v(iref) at=t_strobe5
+meas tran pbias_end find v(xtop.pbias) at=t_strobe5
+let iref_kick_mv = (iref_max - iref_end)*1e3
+let pbias_kick_mv = (pbias_end - pbias_min)*1e3
+echo "iref_kick_mv = $&iref_kick_mv"
+echo "pbias_kick_mv = $&pbias_kick_mv"
 
 * class-A margin of the last stage over the last ramp
 let t_rq = t_steer_on5 - 20n

@@ -19,6 +19,9 @@ xmref3 mref2 iref vss vss sky130_fd_pr__nfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=2
 xrf iref rbias vss sky130_fd_pr__res_high_po_0p35 l=17.5
 xcrf rbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* Take back the pbias stack's turn-on charge, as xkc does in tokap_ramp
+xkb enb iref enb vss sky130_fd_pr__nfet_01v8 w=9 l=20 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
 * pbias branch, 5 uA; series switch cuts the copy when disabled
 xmn1a p1 iref pn1 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half of the reference stack
 xmn1b pn1 iref pn2 vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
