@@ -33,7 +33,7 @@ The residual meets 60 nA at tt and ff_hot and misses at ss_cold. The same runs p
 
 ## Sampling before rejoining vx
 
-The output switch closed on azb while the sampling switch still conducted, for the two gate delays that sam takes behind az. vx fell from the copier's 0.78 V towards t's 0.60 V in that time, and cg followed it by 0.6 mV, which the copier then held as about 65 nA. The output switch now closes on the NOR of az and sam, so it joins vx to vok only once sam has fallen, and opens on az's rise before sam rises. The step on cg at the sample fell to 37 µV.
+The output switch closed on azb while the sampling switch still conducted, for the two gate delays that sam takes behind az. vx fell from the copier's 0.78 V towards t's 0.60 V in that time, and cg followed it by 0.6 mV, which the copier then held as about 65 nA. The output switch now closes on the NOR of az and sam, so it joins vx to vok only once sam has fallen, and opens on az's rise before sam rises. The step on cg at the sample fell to 37 µV (calibrate deck stopped after two trials, tt).
 
 The calibrate testbench took a's position for a_release_na at the instant that az crossed half supply. The edge itself moves a by about 0.5 mV at that instant, after the copier has let go, and this step made most of the −2.6 to −3.3 µA printed before. The window now ends 2 ns before the edge.
 
@@ -62,5 +62,7 @@ Figures at tt, with the multiplier core extracted and the other blocks on their 
 | 3 | bias source's cascode xbc 1 µm long instead of 0.5 µm | −114.5 | +108 | cal_kx_tt |
 
 Attempt 2 leaves the last trial alone. It moves a_release_na, which is the worst of the five trials and was set by the first. The first trial's +110 nA is a settling after az's rise, which in that trial lifts cg from 0 V at the copier's 20 µA bias.
+
+At ff_hot the kept design reads −131.8 nA of residual and +203 nA of a_release_na (run build/cal_k1_ff, `--corner ff_hot`).
 
 Attempt 3 was meant to take a third of the copier's own share (a DC sweep of vx gave 5.5 nA less at every code), but the whole run read 4 nA worse, so xbc is back at 0.5 µm and the design stands as after attempt 2. The residual still misses 60 nA after three recorded attempts. The parts that are left lie in the chain's output conductance and in how t settles after the reconnect, which are the core's and the filter's.
