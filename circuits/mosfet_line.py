@@ -1,5 +1,7 @@
 """MOSFET instance lines for the netlist writers"""
 
+import pathlib
+
 
 def device(name, drain, gate, source, bulk, model, width, length):
     """One kit MOSFET with its junction areas and perimeters for a single finger"""
@@ -8,3 +10,10 @@ def device(name, drain, gate, source, bulk, model, width, length):
     return (f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} "
             f"w={width:g} l={length:g} ad={area:.4g} as={area:.4g} "
             f"pd={perimeter:.4g} ps={perimeter:.4g}")
+
+
+def write_beside(script, text):
+    """Write a netlist next to the script that makes it, with the script's stem"""
+    target = pathlib.Path(script).with_suffix(".spice")
+    target.write_text(text)
+    print(f"wrote {target}")

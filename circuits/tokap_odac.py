@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Offset DAC netlist writer"""
 
-import pathlib
-
-from mosfet_line import device
+from mosfet_line import device, write_beside
 
 BITS = 5
 N_UNIT = (0.42, 5.7)
@@ -138,9 +136,7 @@ def netlist():
 
 
 def main():
-    target = pathlib.Path(__file__).with_name("tokap_odac.spice")
-    target.write_text(netlist())
-    print(f"wrote {target}")
+    write_beside(__file__, netlist())
 
 
 if __name__ == "__main__":

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Trim array netlist writer"""
 
-import pathlib
-
-from mosfet_line import device
+from mosfet_line import device, write_beside
 
 DIODE_UNITS = 3
 P_UNIT = (5.0, 1.25)
@@ -74,9 +72,7 @@ def netlist():
 
 
 def main():
-    target = pathlib.Path(__file__).with_name("tokap_trim.spice")
-    target.write_text(netlist())
-    print(f"wrote {target}")
+    write_beside(__file__, netlist())
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ Run `signoff sim signoff/tokap.toml noise --corner ff_hot`. The first noise line
 
 ## Fix
 
-The matching work on tokap_cmul (see the note on the core's matching) took out most of this flicker noise: the first mirror's units are now 2 µm² (pfet) and 4 µm² (nfet), the stage-2 reset and its pfet mirror are gone, and the 1.35 pF roll-off at nb filters the side-b path above 1 MHz. The vcm replica in tokap_bias runs two branches for half the impedance and has a 1.8 pF capacitor.
+The matching work on tokap_cmul (see the note on the core's matching) took out most of this flicker noise: the first mirror's units are now 2 µm² (pfet) and 16 µm² (nfet, side b), the stage-2 reset and its pfet mirror are gone, and the roll-off at nb (a 0.65 pF MIM with the gates of the side-b units) filters the side-b path above 1 MHz. The vcm replica in tokap_bias runs two branches for half the impedance and has a 1.8 pF capacitor.
 
 The noise testbench now runs codes 0, 16 and 31. Figures on the schematic (`signoff sim signoff/tokap.toml noise --corner CORNER --samples 0`):
 
