@@ -15,8 +15,11 @@ xjn1 join az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xjn2 join sam vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xjin joinb join vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xjip joinb join vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xswn vx join vok vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswp vx joinb vok vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Both devices are lvt, because at ss_cold a standard-Vt pair left a dead zone around
+* 0.9 V and the offset DAC's full scale lifted vx by 165 mV. Open, both sit with their
+* gates 0.6 V or more beyond the off side, so lvt adds no leakage while the copier tracks.
+xswn vx join vok vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswp vx joinb vok vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * bias gate follows pbias only while cal is high
 xbgn pbias cal bg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -69,6 +72,10 @@ xsip sam samb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58
 xcs cg vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * copier off once done
+* The cascode nodes are driven to the rail that reverse-biases each cascode, bs to vss and cs
+* to vdd, so that neither floats back into vx once the copier is off.
+xkb bs calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkc cs cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xcoff cg calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads

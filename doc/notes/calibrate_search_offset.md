@@ -43,3 +43,5 @@ Three runs improved and sample 3 got much worse. There the MSB was kept and ever
 | calibrate, tt, attempts 1 and 2 (attempt 2 not kept) | 6 clear cycles, 2 a decision | +1 | -0.160 |
 
 Neither attempt addresses the 0.1 to 0.2 uA by which the done state moves the offset, nor the copier's turn-off itself, which belongs to tokap_az: its cascode nodes bs and cs must be clamped while its enable is low, so that vx is within a few tens of nA of the offset 100 ns after copy falls.
+
+3. While copy is low, tokap_az now drives bs to vss (xkb) and cs to vdd (xkc), the rails that reverse-bias the two cascodes of the copier. Before this, bs was kicked to 1.85 V at turn-off and drifted back through the lvt cascode xbc into vx, and cs was pulled to -0.16 V and recovered over microseconds through xmcc. In a deck of tokap_az and tokap_bias alone at ff_hot (schematic, vx joined to 0.85 V, 0.2 uA into vx, copy falling at 2.1 us, build/toff/base.sp and clamp.sp, plain ngspice), the current of tokap_az into vx 50 ns after copy falls went from 12 nA to below 1 nA and from 7 to 8 nA later to below 0.2 nA. The open switch leaks 2.6 pA while the copier tracks. The turn-off of tokap_az alone therefore never explained the 455 mV seen in the whole circuit, and the rest of that rise comes from the blocks that change state with copy (tokap_odac's array power among them). With the clamps and the lvt output switch (see the note on the offset DAC's sourcing switch), `signoff sim signoff/tokap.toml search --corner ff_hot --out build/s3_ff_hot` (extracted core, no mismatch) found code -1 and left 0.013 uA into t once done, against code -0 and 0.442 uA before, with 0.421 uA to find. `signoff sim signoff/tokap.toml calibrate --corner tt --samples 0 -j 1 --out build/cal3_tt` found trim code 11 and offset code -0 and left -0.515 uA once done (-0.549 uA in the last whole sign-off), with a Ceq error of 0.45%, 38.90 us to done, -87.9 nA of residual and +64 nA of a_release_na. The sign is still wrong at tt, so the row misses. No mismatch samples were run.

@@ -20,3 +20,7 @@ These are schematic figures from the op sweep above. The cascode drains now foll
 ## Parallel resistance at full scale
 
 With the impedance testbench holding tokap_odac at full scale sourcing, the parallel resistance at t = 0.8 V still falls to 0.22 MOhm at ss_cold and trim code 31 (0.34 MOhm at trim code 0, 0.27 MOhm at 16), while it is 2.0 to 3.3 MOhm at t = 0.5 and 1.1 V. An op run of that testbench at ss_cold puts vx at 0.965 V for t = 0.8 V, 0.504 V for t = 0.5 V and 1.150 V for t = 1.1 V: the 11.4 uA of the full scale flows through the output switch of tokap_az from vx to t, which has the same dead zone at mid-rail, and lifts vx by 165 mV. The DAC itself changes its current by about 4 nA over that range. The output switch of tokap_az must conduct at mid-rail at ss_cold (an lvt pfet, for instance) before the impedance and stability testbenches can hold tokap_odac at its worst code, so they still hold it at code 0. The run is `signoff sim signoff/tokap.toml impedance --corner ss_cold` with the testbench's offset DAC set to full scale, extracted core.
+
+## Output switch of tokap_az
+
+Both devices of the output switch are now lvt (nfet_01v8_lvt 4/0.15 um, pfet_01v8_lvt 12/0.35 um, since the lvt pfet has no 0.15 um bin). With the testbenches' offset DAC set to full scale sourcing, the parallel resistance at ss_cold rose from 0.22 MOhm to at least 1.78 MOhm at t = 0.8 V, but one point reads 1.443 MOhm against 1.5 (`signoff sim signoff/tokap.toml impedance --corner ss_cold --out build/imp3_ss_cold`, extracted core). At ff_hot every point is 3.2 to 9.3 MOhm (`--corner ff_hot --out build/imp3_ff_hot`). The stability testbench at ff_hot, still at code 0, gives 58.0 deg of phase margin and 89.8 deg for the copier (`signoff sim signoff/tokap.toml stability --corner ff_hot --out build/stab3_ff_hot`). Because ss_cold still misses, the impedance and stability testbenches keep tokap_odac at code 0.
