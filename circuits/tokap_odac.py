@@ -32,6 +32,8 @@ def nand_lines(tag, first, second, output):
 
 def steer_lines(tag, node, units, polarity):
     """Transmission gate from a cascode drain to vx while on{tag} is high, dump otherwise"""
+    # Use an lvt pfet on the sourcing side only. A standard pfet left a dead zone near 0.9 V
+    # at ss_cold, and an lvt pfet on the sinking side leaks from vdd into vx.
     pass_model = "pfet_01v8_lvt" if polarity == "p" else "pfet_01v8"
     lines = [
         device(f"xsn{tag}", "vx", f"on{tag}", node, "vss", "nfet_01v8", 0.42 * units, SWITCH_LENGTH),

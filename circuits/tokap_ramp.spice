@@ -9,7 +9,7 @@ xcalbp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 * Take back the copy's turn-on charge
 * The copy's channels rest in triode at vss and give up their charge to rbias as the
 * stack's nodes rise with cal. xkc forms its channel on the same edge and takes about
-* as much back, which cut iref's kick from 98 to 8 mV at tt.
+* as much back.
 xkc calb rbias calb vss sky130_fd_pr__nfet_01v8 w=18 l=20 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * Copy the reference

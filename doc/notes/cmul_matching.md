@@ -90,3 +90,7 @@ The guard rows on the extracted core after the change (`signoff sim signoff/toka
 What is left is on side a: xvop and the xs1p units on d1 (about 60% of the variance), the stage-3 p diodes on g3p and xn2 on n2. These are the nodes that set the scaled loop's phase margin, and attempt 3 shows that d1 has neither headroom at ss_cold nor margin for more area. Closing the rows needs less class-A current at vo, which the last stage's class-A margin during the ramp forbids without a bias reset, or less wiring on d1 than the drawing has reached (see the note on the core's phase margin).
 
 The whole circuit still calibrates at tt with attempt 2 in the extracted core: ceq_err_pct is 0.43% against 4%, with a class-A margin of 41% and tcal_us at 38.9 µs (`signoff sim signoff/tokap.toml calibrate --corner tt -j 1 --out build/fin_cal_tt`, nominal run). The core's own configuration passes DRC, LVS and core_gain (`signoff run signoff/tokap_cmul.toml -j 1`).
+
+## The code-0 row in the whole sign-off
+
+With attempt 2 the code-0 row read 1.81 µA σ at ss_cold, so it came off the pending list. In the clean-clone sign-off of the revision that also carries the new devices of tokap_bias and tokap_az, the same row read 3.02 µA, with 3.73 and 4.64 µA at codes 16 and 31. The core and its layout were the same in both runs. The extra devices change the order in which the mismatch samples are drawn, so the core's units get other draws, and ten samples do not pin a sigma to better than about ±25%. The sensitivity sweep's 2.68 µA at code 0 was the better guide. The row is back on the pending list with the sign-off's figure, and a row is taken off only when the sweep as well as the samples put it under its limit.
