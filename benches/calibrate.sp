@@ -17,9 +17,11 @@ vcal rail vdd_cal 0
 * reference current, from the core rail
 iiref vdd_core iref 10u
 
-* 10 MHz clock, 1 ns edges through 100 Ohm, low from 46 us for the Ceq sweep
-* The pulse count ends the clock's edges, so the Ceq segments take long steps.
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n 459)
+* 10 MHz clock, 1 ns edges through 100 Ohm, from 1.4 us (six edges before en) to 43.55 us
+* Each edge costs about 20 time points, so the clock runs only while the logic needs it
+* and through the idle window after done; the pulse count ends its edges, so the Ceq
+* segments take long steps.
+vclk clk_src 0 pulse(0 {vdd} 1.4u 1n 1n 49n 100n 422)
 rclk clk_src clk 100
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
@@ -176,9 +178,14 @@ if v_os gt vhalf
 end
 echo "odac_code = $&odac_code"
 
-* idle currents, 2 us after done with the clock still running
+* idle currents over ten clock cycles from 1.5 us after done, with the clock still running
 let t_idle0 = t_done + 1.5u
-let t_idle1 = t_done + 3.5u
+let t_idle1 = t_done + 2.5u
+* the clock's last fall, from vclk: 1.4 us + 421 periods + 51 ns
+let t_clk_end = 43.551e-6
+if t_idle1 gt t_clk_end
+  echo "error: the idle window ends after the clock's last edge"
+end
 meas tran i_core avg i(vcore) from=$&t_idle0 to=$&t_idle1
 meas tran i_cal avg i(vcal) from=$&t_idle0 to=$&t_idle1
 let idd_idle_ua = (i_core + i_cal)*1e6

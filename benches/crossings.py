@@ -102,6 +102,15 @@ def parse(text, skip):
     return figures, rows, failed, first
 
 
+def views(results):
+    """Which cells the runs simulated from an extracted layout, read from their netlists."""
+    extracted = sorted({path.stem for out, _ in results.values()
+                        for path in (out / "netlists").glob("*.spice") if not path.name.endswith(".schematic.spice")})
+    if not extracted:
+        return "every block on its schematic"
+    return f"{', '.join(extracted)} extracted from its layout and every other block on its schematic"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run block benches at the crossings and write doc/crossings.md")
     parser.add_argument("--benches", nargs="*", default=BENCHES)
@@ -154,7 +163,7 @@ def main():
         "",
         "## Results",
         "",
-        f"All figures are schematic figures from `{COMMAND}` ({stamp}). Each run's deck and",
+        f"All figures are from `{COMMAND}` ({stamp}), {views(results)}. Each run's deck and",
         "log are in build/crossings/BENCH_CROSSING. A row is a row of signoff/tokap.toml",
         "that applies at the crossing, rows over mismatch samples left out.",
         "",

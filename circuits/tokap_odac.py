@@ -49,12 +49,10 @@ def steer_lines(tag, node, units, polarity):
 def bit_lines(bit):
     units = 2 ** bit
     lines = [f"* bit {bit}, {units} unit{'s' if units > 1 else ''} each way"]
-    for unit in range(units):
-        lines.append(device(f"xn{bit}u{unit}", f"dn{bit}", "nbias", "vss", "vss", "nfet_01v8", *N_UNIT))
+    lines.append(device(f"xn{bit}u", f"dn{bit}", "nbias", "vss", "vss", "nfet_01v8", *N_UNIT, units))
     lines.append(device(f"xnc{bit}", f"cn{bit}", "ngate", f"dn{bit}", "vss", "nfet_01v8",
                         cascode_width(units, N_UNIT[0]), CASCODE_LENGTH))
-    for unit in range(units):
-        lines.append(device(f"xp{bit}u{unit}", f"dp{bit}", "pbias", "vdd", "vdd", "pfet_01v8_lvt", *P_UNIT))
+    lines.append(device(f"xp{bit}u", f"dp{bit}", "pbias", "vdd", "vdd", "pfet_01v8_lvt", *P_UNIT, units))
     lines.append(device(f"xpc{bit}", f"cp{bit}", "pgate", f"dp{bit}", "vdd", "pfet_01v8_lvt",
                         cascode_width(units, P_UNIT[0]), P_CASCODE_LENGTH))
     lines.append(f"* bit {bit} steering")
@@ -122,7 +120,8 @@ def netlist():
         "* Tokap offset DAC",
         "* Written by circuits/tokap_odac.py; edit the script, not this file.",
         "* Sign and magnitude: os high sources the code's current into vx from the p units,",
-        "* os low sinks it through the n units. Every bit is repeated unit devices, long and in",
+        "* os low sinks it through the n units. Every bit is so many unit devices (one instance, m and",
+        "* the kit's mult repeating the unit and its mismatch as separate units would), long and in",
         f"* strong inversion for matching (n {N_UNIT[0]:g}/{N_UNIT[1]:g}, p {P_UNIT[0]:g}/{P_UNIT[1]:g}, about 0.36 uA each",
         "* at tt). Each bit steers its current to vx or to a dump at the far rail.",
         "",

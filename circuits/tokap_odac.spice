@@ -1,7 +1,8 @@
 * Tokap offset DAC
 * Written by circuits/tokap_odac.py; edit the script, not this file.
 * Sign and magnitude: os high sources the code's current into vx from the p units,
-* os low sinks it through the n units. Every bit is repeated unit devices, long and in
+* os low sinks it through the n units. Every bit is so many unit devices (one instance, m and
+* the kit's mult repeating the unit and its mismatch as separate units would), long and in
 * strong inversion for matching (n 0.42/5.7, p 0.84/5.4, about 0.36 uA each
 * at tt). Each bit steers its current to vx or to a dump at the far rail.
 
@@ -46,9 +47,9 @@ cwng ngate vss 10f
 cwpg pgate vss 10f
 
 * bit 0, 1 unit each way
-xn0u0 dn0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn0u dn0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnc0 cn0 ngate dn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp0u0 dp0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp0u dp0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpc0 cp0 pgate dp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * bit 0 steering
 xann0 onn0b om0 andn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -71,11 +72,9 @@ xspp0 vx onp0b cp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.
 xdnp0 cp0 onp0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1, 2 units each way
-xn1u0 dn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1u1 dn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn1u dn1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
 xnc1 cn1 ngate dn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp1u0 dp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp1u1 dp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp1u dp1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2
 xpc1 cp1 pgate dp1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * bit 1 steering
 xann1 onn1b om1 andn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,15 +97,9 @@ xspp1 vx onp1b cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.
 xdnp1 cp1 onp1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 2, 4 units each way
-xn2u0 dn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2u1 dn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2u2 dn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2u3 dn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2u dn2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
 xnc2 cn2 ngate dn2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xp2u0 dp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp2u1 dp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp2u2 dp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp2u3 dp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2u dp2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4
 xpc2 cp2 pgate dp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=2 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * bit 2 steering
 xann2 onn2b om2 andn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -129,23 +122,9 @@ xspp2 vx onp2b cp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.
 xdnp2 cp2 onp2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * bit 3, 8 units each way
-xn3u0 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3u1 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3u2 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3u3 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3u4 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3u5 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3u6 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3u7 dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn3u dn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
 xnc3 cn3 ngate dn3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xp3u0 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3u1 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3u2 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3u3 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3u4 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3u5 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3u6 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3u7 dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp3u dp3 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8
 xpc3 cp3 pgate dp3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=2 ad=1.949 as=1.949 pd=14.02 ps=14.02
 * bit 3 steering
 xann3 onn3b om3 andn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -168,39 +147,9 @@ xspp3 vx onp3b cp3 vdd sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 ad=1.949 as=1.9
 xdnp3 cp3 onp3b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * bit 4, 16 units each way
-xn4u0 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u1 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u2 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u3 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u4 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u5 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u6 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u7 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u8 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u9 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u10 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u11 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u12 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u13 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u14 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn4u15 dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn4u dn4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
 xnc4 cn4 ngate dn4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xp4u0 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u1 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u2 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u3 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u4 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u5 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u6 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u7 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u8 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u9 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u10 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u11 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u12 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u13 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u14 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp4u15 dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp4u dp4 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=5.4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
 xpc4 cp4 pgate dp4 vdd sky130_fd_pr__pfet_01v8_lvt w=13.44 l=2 ad=3.898 as=3.898 pd=27.46 ps=27.46
 * bit 4 steering
 xann4 onn4b om4 andn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
