@@ -18,3 +18,11 @@ The copy still gave up its channel charge to rbias when cal rose, and so did the
 Each stack now has a MOS capacitor of the same device on its gate line whose source and drain are driven by the inverse of the stack's enable: xkc (18 × 20 µm) in tokap_ramp on rbias, driven by calb, and xkb (9 × 20 µm) in tokap_bias on iref, driven by enb. When the enable rises its channel forms and takes back about the charge that the stack gives up. The sizes were set at tt from a transient of the calibrate deck: 14 µm left iref 0.29 mV high at the first sample and 28 µm left it 0.76 mV low, so xkc is 18 µm.
 
 The calibrate testbench prints the kicks (`signoff sim signoff/tokap.toml calibrate --corner tt --samples 0 -j 1`, extracted core, run build/cal_kx_tt, which differs from the kept design only in the copier's xbc): iref_kick_mv = 4.35 and pbias_kick_mv = 4.19, and vcm_droop_mv fell from 29.7 to 1.9 (run build/cal_k1_tt). Neither capacitor carries current, so the idle current is unchanged.
+
+Over the corners, without mismatch (`signoff sim signoff/tokap.toml calibrate --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/spd2`, extracted core), the kicks are smallest at ss_cold:
+
+| Corner | iref_kick_mv | pbias_kick_mv | vcm_droop_mv |
+|---|---|---|---|
+| tt | 4.35 | 4.56 | 1.98 |
+| ss_cold | 2.00 | 2.82 | 0.90 |
+| ff_hot | 7.39 | 6.55 | 6.05 |
