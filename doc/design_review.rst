@@ -19,7 +19,7 @@ Plan review
      - Mismatch of the last stage alone gives 1.8 to 2.5 uA at 3 sigma, a 6 to 8% capacitance error.
      - high
      - tokap_az: during each reset vx is opened from vok and a current copier takes up the offset, then holds it through the ramp.
-     - calibrate prints resid_offset_na at every corner and sample (copier_residual, ceq_calibrated). The planted fault az_sample_phase, which samples in the wrong phase, is caught by function_typical.
+     - calibrate prints resid_offset_na at every corner and sample (copier_residual, ceq_calibrated). The planted fault az_sample_phase, which samples in the wrong phase, leaves vx at 1.64 V in the auto-zero state and is caught by copier_drain_level on the aznoise bench.
    * - The strobe sees the multiplier's series resistance
      - With the ramp flowing at the strobe, t carries about 12.6 mV of I times Rs, and the search settles near +4.3%.
      - high
@@ -29,7 +29,7 @@ Plan review
      - Resetting t pulls 5.1 pC from vcm, which dips about 150 mV; a joint release couples the pair's error into t.
      - high
      - a is held at its own level vhold, only during the 2 hold cycles, and released 14 cycles before t.
-     - calibrate prints vcm_droop_mv, a_resid_mv and a_release_na at the copier's sample instant. The planted fault logic_hold_release, which releases a with t, is caught by function_typical.
+     - calibrate prints vcm_droop_mv, a_resid_mv and a_release_na at the copier's sample instant. The planted fault logic_hold_release, which releases a with t, is caught by the logic bench (logic_bench), whose step table expects hold low from the settle step on.
    * - Three poles at three times crossover give about 35 degrees
      - 3 atan(1/3) is 55 degrees of lag, so the margin misses 50 degrees at the rule's own limit.
      - high
