@@ -146,8 +146,9 @@ xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 * n-path roll-off
 * The side-b half reaches vx through one more mirror than side a. Slowing it well below
 * crossover leaves the loop with a single path there, which is worth about 15 deg at
-* ff_hot; the series resistance at 1 MHz pays for it. The MIM is 0.65 pF, because the larger
-* units on nb and p2 already slow side b.
-xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* ff_hot; the series resistance at 1 MHz pays for it. The MIM is only 0.35 pF, because the
+* larger units on nb and p2 already slow side b, and 18 um sides put the series resistance
+* over 1 kOhm at ff, 95 C and 1.71 V.
+xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 .ends

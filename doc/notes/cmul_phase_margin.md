@@ -67,3 +67,40 @@ Together the changes lower the parallel resistance at ss_cold by about 3% (1.86 
 ## Side b enlarged for matching
 
 The nb units (xnb, xvon, xs1n) and the p2 units (xp2, xs2p) were made four times larger at the same W/L to lower the chain offset (see the note on matching of the multiplier core, attempt 2). Their gate capacitance slows side b further, which raised the phase margin at ff_hot and code 31 to 60.8 deg but the series resistance at ff_hot to 980.8 Ohm with xcnb at 22.5 × 22.5 µm. xcnb is now 18 × 18 µm (about 0.65 pF). On the extracted core the scaled loop keeps 58.1 deg at ff_hot, 60.8 deg at ss_cold and 62.3 deg at tt, and the series resistance at ff_hot is 933.5 Ohm (`signoff sim signoff/tokap.toml stability --corner tt,ss_cold,ff_hot -j 1 --out build/fin_stab`, the same for impedance).
+
+## Series resistance at the low-supply crossing
+
+In the crossing table "Block benches at the crossings", the extracted core missed series_resistance at ff, 95 C and 1.71 V with xcnb at 18 × 18 µm: 1011.6 Ohm at code 0, against 1000 Ohm (`signoff sim signoff/tokap.toml impedance --corner ff_hot --at vdd=1.71 --samples 0 -j 1 --out build/rs_base`). The nominal ff_hot corner reads 933.2 Ohm. Every code-0 point misses (1009.4 to 1011.6 Ohm over t), so the lower supply acts on the whole loop rather than on the headroom at one level of t. The target was 980 Ohm or less, to keep 20 Ohm of margin.
+
+### Attempts
+
+Each figure below is from the extracted core. The series resistance is the worst point at the crossing (code 0), and the phase margin is the worst at ff_hot (code 31), where it is tightest. Before the change these read 1011.6 Ohm and 58.2 deg.
+
+1. **Smaller xcnb, 14 × 14 µm.** Going from 22.5 µm to 18 µm sides had lowered the series resistance at ff_hot by 47 Ohm for 2.7 deg, so about 120 µm² less MIM was expected to bring 30 Ohm. It gave 981.0 Ohm and 55.0 deg (`signoff sim signoff/tokap.toml impedance --corner ff_hot --at vdd=1.71 --samples 0 -j 1 --out build/rs_a14`, and `signoff sim signoff/tokap.toml stability --corner ff_hot --samples 0 -j 1 --out build/pm_a14`). The row is met, but with 19 Ohm of margin. With 12 × 12 µm the same commands (build/rs_a12, build/pm_a12) gave 970.6 Ohm and 53.2 deg.
+
+2. **More tail current, loads unchanged.** The earlier step of the tails (see Fix above) suggested a better trade than xcnb. The tails went from 4.3/4 µm to 4.65/4 µm (about 7 µA) and the bias reset sources xra and xrb from 13.2/6 µm to 14.6/6 µm (about 5.3 µA), so the loads stay at 1.7 µA. The crossing read 971.0 Ohm and ff_hot kept 56.9 deg (build/rs_t70 and build/pm_t70, same commands). A full step, 5/4 µm tails with 16/6 µm sources, gave 938.0 Ohm and 55.6 deg (build/rs_t75 and build/pm_t75). The half step, however, lowered the parallel resistance at ss_cold by about 15% at every code and level of t, to 1.305 MOhm at code 31 and t = 1.1 V against 1.5 MOhm, where the same run reads 1.541 MOhm before the change (`signoff sim signoff/tokap.toml impedance --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/t70_imp`, and `--corner ss_cold --out build/base_imp_ss` before it). The earlier trial of 12.2 µm reset sources lost a quarter of the parallel resistance in the same way. With 2.7% of margin on that row, no step of the tail current fits. Not kept.
+
+3. **xcnb at 13 × 13 µm** (about 0.35 pF). This is the design kept. The crossing reads 975.5 Ohm (`signoff sim signoff/tokap.toml impedance --corner ff_hot --at vdd=1.71 --samples 0 -j 1 --out build/rs_fin171`), which leaves 24.5 Ohm of margin, and ff_hot keeps 54.1 deg at code 31 (`signoff sim signoff/tokap.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/rs_stab`). Against attempt 2 it gives up 2.8 deg, but it leaves every DC level as it was.
+
+### Design kept
+
+Guard rows on the extracted core, before and after the change (`signoff sim signoff/tokap.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/rs_stab`, and the same for impedance and noise in build/rs_imp and build/rs_noise). The crossing at 1.71 V was run with `--corner ff_hot --at vdd=1.71` (build/rs_stab171 and build/rs_fin171). The crossing with high passives was run with `--corner ff_rc_high` on build/rs_cross.toml, a copy of the configuration that `make crossings` writes (build/rs_stab_rch and build/rs_imp_rch). The figures before the change come from the same commands on the earlier netlist (build/base_stab, build/base_imp, build/base_noise, build/base_stab_rch and build/base_imp_rch).
+
+| Row | Corner | xcnb 18 × 18 µm | xcnb 13 × 13 µm |
+|---|---|---|---|
+| phase_margin | tt | 62.8 deg | 59.5 deg |
+| phase_margin | ss_cold | 66.0 deg | 63.5 deg |
+| phase_margin | ff_hot | 58.2 deg | 54.1 deg |
+| phase_margin | ff, 95 C, 1.71 V | 61.3 deg | 56.9 deg |
+| phase_margin | ff, 95 C, 1.89 V, res and cap high | 60.6 deg | 56.8 deg |
+| series_resistance | tt | 775.4 Ohm | 752.5 Ohm |
+| series_resistance | ff_hot | 933.2 Ohm | 901.2 Ohm |
+| series_resistance | ff, 95 C, 1.71 V | 1011.6 Ohm | 975.5 Ohm |
+| series_resistance | ff, 95 C, 1.89 V, res and cap high | 949.0 Ohm | 902.2 Ohm |
+| parallel_resistance | ss_cold | 1.541 MOhm | 1.541 MOhm |
+| noise_1mhz | ff_hot | 60.6 nV/√Hz | 58.5 nV/√Hz |
+| noise_integrated | ff_hot | 116.8 µV | 114.6 µV |
+
+At tt and ss_cold the noise density at 1 MHz is 44.1 and 32.5 nV/√Hz after the change.
+
+The MIM at nb sets no DC level, so the parallel resistance and the offsets do not move. The chain offset at ss_cold reads 3.02, 3.73 and 4.64 µA σ at codes 0, 16 and 31 (`signoff sim signoff/tokap.toml offset --corner ss_cold --samples 10 -j 2 --out build/rs_off`), to the last digit the same as the earlier netlist with the same command (build/base_off), so the samples drew the same values. The core's own configuration passes DRC, LVS and core_gain (`signoff run signoff/tokap_cmul.toml -j 1`).
