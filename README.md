@@ -89,22 +89,22 @@ layout/tokap_cmul.tcl reads circuits/tokap_cmul.spice and draws every device wit
 
 ## Results
 
-All figures below are from `signoff run signoff/tokap.toml` on this revision, with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The Python model and the logic's flow are not built yet. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
+All figures below are from the clean-clone run of `bash .ci/run` on revision 237fdaa (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). Later revisions change only documents and the reasons on signoff/pending. The Python model and the logic's flow are not built yet. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| Ceq error after calibration, typical (function_typical) | 4% | 0.44% (code 11, 421.8 pF) | met |
-| Ceq error after calibration, every corner (function_corners) | 4% | 1.22% at ss_cold | met |
-| Ceq error with mismatch (ceq_calibrated) | 4% | 3.67% (tt sample 9); -3.02% to +3.67% over the 30 samples | met |
-| Ceq error with mismatch, stretch | 2% | 4 of 30 samples outside | printed |
+| Ceq error after calibration, typical (function_typical) | 4% | 0.48% (code 11, 422.0 pF) | met |
+| Ceq error after calibration, every corner (function_corners) | 4% | 0.96% at ss_cold | met |
+| Ceq error with mismatch (ceq_calibrated) | 4% | 2.48% (ss_cold sample 3); -2.48% to +2.41% over the 30 samples | met |
+| Ceq error with mismatch, stretch | 2% | 3 of 30 samples outside | printed |
 | Calibration time (calibration_time) | 40 us | 38.90 us | met |
-| Quiescent current (quiescent_current) | 250 uA | 157.7 uA at tt | met |
-| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.20 uA at ff_hot | met |
-| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 32.9 to 61.3, codes 0, 16 and 31 | met; the 50 nV/rtHz stretch is missed at ff_hot |
-| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 71.7 to 115.4 uV | met |
-| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.62 MOhm at ss_cold, t = 0.8 V | met |
-| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 948.5 Ohm at ff_hot, code 0 | met |
-| Phase margin, scaled output (phase_margin) | 50 deg min | 54.3 deg at ff_hot, code 31 | met |
+| Quiescent current (quiescent_current) | 250 uA | 158.9 uA at tt | met |
+| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.26 uA at ff_hot | met |
+| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 30.9 to 58.5, codes 0, 16 and 31 | met; the 50 nV/rtHz stretch is missed at ff_hot |
+| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 68.5 to 114.6 uV | met |
+| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.54 MOhm at ss_cold, code 31, t = 1.1 V | met |
+| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 901.2 Ohm at ff_hot, code 0 | met |
+| Phase margin, scaled output (phase_margin) | 50 deg min | 54.1 deg at ff_hot, code 31 | met |
 | Phase margin, sense output (phase_margin_follower) | 50 deg min | 97.9 deg | met |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | met |
 | Model agreement, flow rows | | not built yet | pending |
@@ -114,28 +114,29 @@ The project's own rows hold the block budgets of the architecture:
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | calibration_time_margin | 39 us | 38.90 us | met |
-| offset_after_done, the DC current into t once done | 0.5 uA | 1.02 uA (4 of 30 samples outside) | missed |
-| copier_residual and copier_residual_corners | 60 nA | 174 nA at tt, up to 189 nA at ff_hot | missed |
-| chain_offset_code0, 16 and 31 (sigma) | 2 uA | 2.05 to 2.89 uA at tt, up to 3.94 uA at ss_cold | missed |
-| chain_offset_systematic | ±1 uA | 0.74 uA at ss_cold | met |
-| follower_offset (sigma) | 4 mV | 2.49 mV | met |
-| factor_spread (sigma/mean) | 2% | 1.60% | met |
+| offset_after_done, the DC current into t once done | 0.5 uA | 0.68 uA (3 of 30 samples outside) | missed |
+| copier_residual and copier_residual_corners | 60 nA | 102.6 nA at tt, up to 142.1 nA at ff_hot | missed |
+| chain_offset_code0, 16 and 31 (sigma) | 2 uA | 2.30 to 3.53 uA at tt, 1.83 to 2.81 uA at ff_hot, up to 4.64 uA at ss_cold | missed |
+| chain_offset_systematic | ±1 uA | 0.70 uA at ss_cold | met |
+| follower_offset (sigma) | 4 mV | 1.70 mV | met |
+| factor_spread (sigma/mean) | 2% | 1.30% | met |
 | copier_phase_margin | 50 deg min | 88.3 deg | met |
-| frozen_noise, .noise estimate | 60 nA | 110 to 186 nA | missed |
+| frozen_noise, .noise estimate | 60 nA | 108.6 to 188.4 nA | missed |
+| copier_drain_level, vx while the copier tracks | 0.6 to 0.94 V | 0.73 to 0.81 V | met |
 | ramp_corner_error | 0.3% | 0.08% | met |
-| ramp_mismatch (sigma) | 0.2% | 0.136% | met |
+| ramp_mismatch (sigma) | 0.2% | 0.090% | met |
 | comp_offset (sigma) | 0.45 mV | 0.368 mV | met |
 | comp_decision, comp_resolves | 50 ns, 1 | 22.0 ns, 1 | met |
 
-signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.40 to 20.63 against 19.8 to 21.8). The drawn core measures 550.8 x 139.8 um. The spread before trim, at the middle code, ran from -7.6% to +18.2% over the corners and samples, and the corners ended on codes 4, 11 and 20. The calibrate bench also prints the offset code, the class-A margin of the last stage (39.5% of its bias at ff_hot), the residual offset after auto-zero, a's release current at the copier's sample (-2.6 to -3.3 uA, against the 30 nA that the architecture budgets), vcm's droop (17 to 44 mV) and t just before and after the ramp stops (0.954 V and 0.937 V at tt). The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, run on the schematic core before its last retune.
+signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples, and the corners ended on codes 11 (tt), 4 (ss_cold) and 20 (ff_hot). The calibrate bench also prints the offset code, the class-A margin of the last stage (38.9% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (+46 nA at tt, +86 nA at ff_hot and -1.35 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.9 to 6.1 mV) and t just before and after the ramp stops (0.954 V and 0.938 V at tt). The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
 
-Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone takes 29 minutes on 8 cores (197 CPU minutes), most of it the 33 calibrate runs.
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone took 31.8 minutes on 8 cores (spec group 1818 s, faults 58 s), most of it the 33 calibrate runs at 4.4 to 8.6 CPU minutes each; the design note "Run time of the calibrate bench" gives what was tried.
 
 ## Commands
 
 You need the `signoff` command (the project's sign-off tool, installed on the design machines; `signoff help`), ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic with the sky130A tech files, GNU make and Python 3 with numpy, scipy and pytest. The kit is sky130A under $PDK_ROOT.
 
-Run the main job, the whole circuit calibrating from power-up at the typical corner with the extracted core, which prints the code found, Ceq at 10 kHz, the error and the calibration time (about 8 CPU minutes):
+Run the main job, the whole circuit calibrating from power-up at the typical corner with the extracted core, which prints the code found, Ceq at 10 kHz, the error and the calibration time (about 5 CPU minutes):
 
     make typical
 

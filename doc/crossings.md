@@ -22,7 +22,7 @@ temperature. The script writes that configuration to build/crossings/crossings.t
 
 ## Results
 
-All figures are schematic figures from `make crossings` (2026-12-24 04:41 UTC). Each run's deck and
+All figures are from `make crossings` (2026-12-24 18:14 UTC), tokap_cmul extracted from its layout and every other block on its schematic. Each run's deck and
 log are in build/crossings/BENCH_CROSSING. A row is a row of signoff/tokap.toml
 that applies at the crossing, rows over mismatch samples left out.
 
@@ -30,10 +30,10 @@ that applies at the crossing, rows over mismatch samples left out.
 
 | Crossing | ramp_err_low_pct | ramp_err_high_pct | ramp_first_pct | ramp_off_na | Rows |
 |---|---|---|---|---|---|
-| slow_cold | -0.0635 | -0.080167 | 0.056703 | 0.021303 | ramp_corner_error met |
-| fast_hot_low | 0.0333 | -0.0073333 | 0.036388 | 0.09693 | ramp_corner_error met |
-| ff_passives_high | 0.067033 | 0.0464 | 0.050633 | 0.10458 | ramp_corner_error met |
-| ss_passives_low | -0.0419 | -0.047633 | -0.012373 | 0.021375 | ramp_corner_error met |
+| slow_cold | -0.0635 | -0.080167 | 0.069644 | 0.024795 | ramp_corner_error met |
+| fast_hot_low | 0.0333 | -0.0073333 | -0.060371 | 0.13721 | ramp_corner_error met |
+| ff_passives_high | 0.067033 | 0.0464 | -0.058606 | 0.14522 | ramp_corner_error met |
+| ss_passives_low | -0.0419 | -0.047633 | -0.0077037 | 0.024715 | ramp_corner_error met |
 
 ### comp
 
@@ -57,32 +57,29 @@ that applies at the crossing, rows over mismatch samples left out.
 
 | Crossing | rp_100hz_mohm | rs_1mhz_ohm | ceq_10khz_pf | Rows |
 |---|---|---|---|---|
-| slow_cold | 1.8617..3.9168 | 436.21..675.82 | 370.74..572.82 | parallel_resistance met, series_resistance met |
-| fast_hot_low | 1.8516..9.6685 | 680.2..1058.8 | 294.85..456.93 | parallel_resistance met, series_resistance missed |
-| ff_passives_high | 2.9712..10.29 | 653.35..1019.1 | 374.55..580.07 | parallel_resistance met, series_resistance missed |
-| ss_passives_low | 1.8617..3.917 | 425.91..659.68 | 293.79..453.88 | parallel_resistance met, series_resistance met |
+| slow_cold | 1.5412..3.4885 | 404.53..623.23 | 387.01..597.91 | parallel_resistance met, series_resistance met |
+| fast_hot_low | 1.9026..10.026 | 626.48..975.47 | 310.43..481.6 | parallel_resistance met, series_resistance met |
+| ff_passives_high | 3.1933..10.595 | 578.94..902.16 | 391.89..607.64 | parallel_resistance met, series_resistance met |
+| ss_passives_low | 1.5412..3.4887 | 407.6..627.36 | 308.14..475.99 | parallel_resistance met, series_resistance met |
 
 ### stability
 
 | Crossing | pm_deg | pm_follower_deg | Rows |
 |---|---|---|---|
-| slow_cold | 58.65..87.478 | 98.218..103.04 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
-| fast_hot_low | 61.653..83.824 | 98.211..103.14 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
-| ff_passives_high | 59.856..85.666 | 98.114..102.98 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
-| ss_passives_low | 59.137..81.779 | 98.246..103.09 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
+| slow_cold | 63.509..82.029 | 97.992..102.71 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
+| fast_hot_low | 56.877..73.17 | 97.938..102.71 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
+| ff_passives_high | 56.781..74.57 | 97.873..102.61 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
+| ss_passives_low | 62.548..76.928 | 98..102.73 | copier_phase_margin met, phase_margin met, phase_margin_follower met |
 
 ### noise
 
 | Crossing | vn_1mhz_nv | vn_int_uv | Rows |
 |---|---|---|---|
-| slow_cold | 32.128..33.584 | 70.949..74.662 | noise_1mhz met, noise_1mhz_stretch (stretch) met, noise_integrated met |
-| fast_hot_low | 58.457..61.609 | 107.26..115.86 | noise_1mhz met, noise_1mhz_stretch (stretch) missed, noise_integrated met |
-| ff_passives_high | 43.524..45.803 | 82.939..88.34 | noise_1mhz met, noise_1mhz_stretch (stretch) met, noise_integrated met |
-| ss_passives_low | 41.128..43.103 | 90.117..95.117 | noise_1mhz met, noise_1mhz_stretch (stretch) met, noise_integrated met |
+| slow_cold | 30.89..32.502 | 68.495..72.086 | noise_1mhz met, noise_1mhz_stretch (stretch) met, noise_integrated met |
+| fast_hot_low | 56.484..59.841 | 106.95..117.27 | noise_1mhz met, noise_1mhz_stretch (stretch) missed, noise_integrated met |
+| ff_passives_high | 41.301..43.661 | 81.252..87.17 | noise_1mhz met, noise_1mhz_stretch (stretch) met, noise_integrated met |
+| ss_passives_low | 40.294..42.493 | 87.257..92.176 | noise_1mhz met, noise_1mhz_stretch (stretch) met, noise_integrated met |
 
 ## Missed rows
 
-| Bench | Crossing | Row | Result |
-|---|---|---|---|
-| impedance | fast_hot_low | series_resistance | on the schematic: 1058.83 Ohm (at most 1000) at ff_hot vdd=1.71; 9 values from 680.2 to 1058.8, 3 outside |
-| impedance | ff_passives_high | series_resistance | on the schematic: 1019.09 Ohm (at most 1000) at ff_rc_high; 9 values from 653.35 to 1019.1, 3 outside |
+Every binding row that applies is met at every crossing.

@@ -28,6 +28,7 @@ Each attempt was run on the first 50 us of that deck at tt, one thread, six runs
 | clock from a tanh of a sine, no breakpoints, step at most 20 ns | 355 s | 108,220 | | no |
 | clock from a tanh of a triangle, step at most 20 ns | 347 s | 118,087 | | no |
 | the same with no step limit | 25 s | 7,592 | the steps pass over the clock's edges | no |
+| print step of 500 ns or 1 us instead of 200 ns (whole deck, revision 237fdaa, three runs at once) | | | 285 s and 276 s against 303 s; Ceq 422.007 and 421.851 against 422.011 pF; the 0.7 us window of the current once done holds no time point, so its measure fails | no |
 | tokap_odac's unit devices as one instance a bit (m and the kit's mult) | | | residual -87.905 nA, Ceq 421.835 against 421.883 pF | yes |
 | the clock only from 1.4 us (six edges before en) to the end of the idle window | | | the same code, offset code, residual and current once done at the three corners, idle current 0.5 uA higher | yes |
 
@@ -35,4 +36,6 @@ A breakpoint-free clock needs a step limit, or the steps pass over whole clock c
 
 The two kept changes take 52 MOSFETs out of the 822 (tokap_odac's 62 unit devices become 10 instances, each repeating its unit with the kit's own mismatch scaling for that many units) and 3.7 us out of the 45.9 us that the clock ran. The whole deck then took 309 s at tt, 259 s at ss_cold and 423 s at ff_hot with three runs at once (`signoff sim signoff/tokap.toml calibrate --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/spd2`), on the extracted core. The idle current is now averaged over ten clock cycles instead of twenty, from 1.5 us after done as before, and reads about 0.5 uA higher since the current still settles through the second half of the old window. The bench stops with an error if done comes so late that the window passes the clock's last edge.
 
-What is left is set by the clock's edge count and the device count, and neither can go without changing what is simulated, so the aim of 3 CPU minutes a run is not reached. The time of the whole CI is in the README's results.
+The two planted faults that ran the calibrate bench are now aimed at shorter benches: the copier's sample-phase slip at the copier's drain level on the aznoise bench, and the hold-release slip at the logic's self-checking bench, whose step table expects hold low from the settle step on.
+
+In the clean-clone sign-off of revision 237fdaa (`bash .ci/run`, 8 cores, eight runs at once) the 33 calibrate runs took 12,575 CPU seconds, 4.4 to 8.6 minutes each, against 14,926 seconds before. The spec group took 1818 s, the faults 58 s (495 s before), and the whole CI 31.8 minutes. What is left is set by the clock's edge count and the device count, and neither can go without changing what is simulated, so the aims of 3 CPU minutes a run and of 30 minutes for the CI are not reached.
