@@ -147,7 +147,7 @@ The first circuit was measured in its sign-off run and in the calibrate waveform
      - 98,657 of 119,570 time points fell after done, because the clock source kept its edges.
      - medium
      - The clock source stops after its last pulse, and the transient runs with KLU. The clock now runs only from 1.4 us to the end of the idle window, tokap_odac's unit devices are one instance a bit, and the planted faults that ran the whole circuit are aimed at shorter benches.
-     - The clean-clone CI of revision 237fdaa takes 31.8 minutes on 8 cores, still over the 30-minute aim, and a calibrate run 4.4 to 8.6 CPU minutes (ci_time on the pending list, design note "Run time of the calibrate bench").
+     - Clean-clone CI runs of the same simulations took 31.8 minutes (237fdaa) and 29.2 minutes (ab3e8d5) on 8 cores against the 30-minute aim, and a calibrate run 3.6 to 8.6 CPU minutes (ci_time on the pending list, design note "Run time of the calibrate bench").
    * - 9: the copier stores a's release transient as offset
      - A 12 mV release step at ff_hot copies 17.8 uA to vx and leaves 73 nA after 15 cycles.
      - high
