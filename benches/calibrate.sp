@@ -135,7 +135,7 @@ save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.
 + v(xtop.vcm) v(xtop.steer) v(xtop.az) v(xtop.strobe) v(xtop.rst) v(xtop.hold)
 + v(l_ofs0) v(l_ofs1) v(l_ofs2) v(l_ofs3) v(l_ofs4) v(l_ofs5) v(xtop.vx) v(xtop.strobex)
 + i(vcore) i(vcal) i(vamr) i(vamcp) i(vamrn) i(vamrp)
-save v(iref) v(xtop.pbias) v(l_cal)
+save v(iref) v(xtop.pbias) v(l_cal) v(clk)
 tran 200n 400u
 
 * half-supply level for edges
@@ -181,8 +181,7 @@ echo "odac_code = $&odac_code"
 * idle currents over ten clock cycles from 1.5 us after done, with the clock still running
 let t_idle0 = t_done + 1.5u
 let t_idle1 = t_done + 2.5u
-* the clock's last fall, from vclk: 1.4 us + 421 periods + 51 ns
-let t_clk_end = 43.551e-6
+meas tran t_clk_end when v(clk)=$&vhalf fall=last
 if t_idle1 gt t_clk_end
   echo "error: the idle window ends after the clock's last edge"
 end
