@@ -130,7 +130,7 @@ The project's own rows hold the block budgets of the architecture:
 
 signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples, and the corners ended on codes 11 (tt), 4 (ss_cold) and 20 (ff_hot). The calibrate bench also prints the offset code, the class-A margin of the last stage (38.9% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (+46 nA at tt, +86 nA at ff_hot and -1.35 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.9 to 6.1 mV) and t just before and after the ramp stops (0.954 V and 0.938 V at tt). The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
 
-Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone took 29.2 minutes on 8 cores for ab3e8d5 (spec group 1665 s, faults 64 s) and 31.8 minutes for 237fdaa, whose simulations are the same. Most of it is the 33 calibrate runs at 3.6 to 8.6 CPU minutes each; the design note "Run time of the calibrate bench" gives what was tried.
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone took 29.2 to 34.3 minutes on 8 cores in four runs of the same simulations (237fdaa, ab3e8d5, b844d1f and 30cc023; spec group 1665 to 1954 s, faults 58 to 73 s). Most of it is the 33 calibrate runs at 3.6 to 8.6 CPU minutes each; the design note "Run time of the calibrate bench" gives what was tried.
 
 ## Commands
 
