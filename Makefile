@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl netlists layout layout-plot test pytest signoff typical crossings clean
+.PHONY: all rtl netlists layout layout-plot datasheet flow test pytest signoff typical crossings clean
 
 all: rtl netlists layout
 
@@ -41,6 +41,16 @@ build/layout/tokap_cmul.gds: layout/tokap_cmul.tcl circuits/tokap_cmul.spice
 # the layout plot in doc/, written by layout/plot_layout.py
 layout-plot: build/layout/tokap_cmul.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/tokap_cmul_layout.png
+
+# the calibration logic through the stock OpenROAD flow
+flow: rtl
+	$(PYTHON) flow/run.py
+
+# the datasheet's plots in doc/, from the runs of signoff run signoff/tokap.toml
+RUNS ?= build/signoff/tokap/spec
+
+datasheet: layout-plot
+	$(PYTHON) benches/datasheet_plots.py --runs $(RUNS) --out doc
 
 pytest:
 	$(PYTHON) -m pytest -v tests

@@ -138,6 +138,11 @@ save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.
 save v(iref) v(xtop.pbias) v(l_cal) v(clk)
 tran 200n 400u
 
+* write the calibration transient for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata calibrate_wave.txt v(en) v(done) v(xtop.t) v(xtop.steer) v(xtop.strobe)
+
 * half-supply level for edges
 let vhalf = 0.5*v(en)[length(v(en))-1]
 

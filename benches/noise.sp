@@ -79,6 +79,8 @@ xtop vdd vdd 0 iref clk en vrst vthr cp vctrl done trim0 trim1 trim2 trim3 trim4
 + tokap_top
 
 .control
+set wr_vecnames
+set wr_singlescale
 
 * every code, since calibration can end on any
 foreach code 0 16 31
@@ -90,6 +92,7 @@ foreach code 0 16 31
   noise v(vctrl) vcp dec 20 1k 100meg 1
   setplot previous
   let spectrum = onoise_spectrum
+  wrdata noise_code{$code}.txt spectrum
   let share = sqrt(onoise_r.xtop.xlf.xr.rbody^2+onoise_r.xtop.xlf.xr.rhead^2)
   let k = 0
   while real(frequency[k+1]) < 1e6
