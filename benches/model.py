@@ -1,0 +1,224 @@
+# Model bench
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import calibration, core  # noqa: E402
+from model.impedance import SweepError, ceq_10khz_pf, read_sweep  # noqa: E402
+from model.parameters import load_parameters, write_parameters  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+MISMATCH = ROOT / "model" / "mismatch.toml"
+FIXTURE_CODES = (0, 16, 31)
+END_CODES = (0, 31)
+DRAWS = 1000
+SIMULATION_MINUTES = 5
+
+# copier drain level while it tracks, outside which its gm and noise mean nothing
+VX_AZ_RANGE_V = (0.6, 0.94)
+
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+FAILURE = re.compile(r"\berror\b|abort|singular|timestep too small|no such|failed|cannot|can't", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def simulate(name, folder):
+    deck = DECKS / f"{name}.sp"
+    if not deck.is_file():
+        raise BenchError(f"{deck}: deck not found")
+    progress(f"simulating {deck.relative_to(ROOT)}")
+    try:
+        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                             timeout=SIMULATION_MINUTES * 60)
+    except FileNotFoundError as error:
+        raise BenchError(f"ngspice not found ({error})") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{deck.name}: ngspice ran past {SIMULATION_MINUTES} minutes") from error
+    log = folder / f"{name}.log"
+    log.write_text(run.stdout + run.stderr)
+
+    # Reject the run on any error line, because ngspice carries on after a failed analysis
+    if run.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log}")
+    for line in (run.stdout + run.stderr).splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
+
+    # Collect the figures, each under the code printed above it
+    figures = {}
+    code = None
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        key, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{deck.name}: {key} = {text} is not a number (see {log})") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{deck.name}: {key} = {text} is not finite (see {log})")
+        if key == "code":
+            code = int(value)
+            figures.setdefault(code, {})
+        else:
+            figures.setdefault(code, {})[key] = value
+    return figures
+
+
+def need(figures, deck, names, code=None):
+    found = figures.get(code, {})
+    missing = [name for name in names if name not in found]
+    if missing:
+        where = f" at code {code}" if code is not None else ""
+        raise BenchError(f"{deck}.sp printed no {', '.join(missing)}{where}")
+    return [found[name] for name in names]
+
+
+def block_parameters(corner, folder):
+    # Simulate the core with its trim at the ends of the map
+    core_figures = simulate("core", folder)
+    names = ("c_base_pf", "k", "gmo_us", "g_out_us", "c_t_pf", "in_vx_pa")
+    ends = {code: dict(zip(names, need(core_figures, "core", names, code))) for code in END_CODES}
+    for code, values in ends.items():
+        progress(f"code {code}: " + ", ".join(f"{name} {value:.5g}" for name, value in values.items()))
+
+    # Add the output switch and the idle copier, both seen at t once done
+    az = simulate("az", folder)
+    g_az_us, c_az_pf, vx_follows = need(az, "az", ("g_az_us", "c_az_pf", "vx_follows"))
+    if abs(vx_follows - 1.0) > 1e-3:
+        raise BenchError(f"az.sp: vx follows t by {vx_follows:.6g}, so the output switch is not closed")
+
+    # Take the loop filter, the ramp and the comparator
+    r_kohm, c2_pf = need(simulate("lf", folder), "lf", ("r_kohm", "c2_pf"))
+    (i_ramp_ua,) = need(simulate("ramp", folder), "ramp", ("i_ramp_ua",))
+    (comp_offset_mv,) = need(simulate("comp", folder), "comp", ("comp_offset_mv",))
+
+    # Take the frozen noise, with the copier checked to be in its loop
+    frozen = simulate("frozen", folder)
+    frozen_na = []
+    for code in END_CODES:
+        vx_az_v, noise_na = need(frozen, "frozen", ("vx_az_v", "frozen_noise_na"), code)
+        low, high = VX_AZ_RANGE_V
+        if not low <= vx_az_v <= high:
+            raise BenchError(f"frozen.sp: vx sits at {vx_az_v:.3f} V at code {code} while the copier "
+                             f"tracks, outside {low} to {high} V, so the copier is not in its loop")
+        frozen_na.append(noise_na)
+
+    # Average the figures that the code leaves alone, and keep the worse end of
+    # every loss and noise.
+    noise_code = max(END_CODES, key=lambda code: ends[code]["in_vx_pa"])
+    params = {
+        "corner": corner,
+        "c_base_pf": (ends[0]["c_base_pf"] + ends[31]["c_base_pf"]) / 2,
+        "c_t_pf": (ends[0]["c_t_pf"] + ends[31]["c_t_pf"]) / 2 + c_az_pf,
+        "k_code0": ends[0]["k"],
+        "k_code31": ends[31]["k"],
+        "gmo_us": (ends[0]["gmo_us"] + ends[31]["gmo_us"]) / 2,
+        "g_out_us": max(ends[0]["g_out_us"], ends[31]["g_out_us"]) + g_az_us,
+        "c2_pf": c2_pf,
+        "r_kohm": r_kohm,
+        "i_ramp_ua": i_ramp_ua,
+        "comp_offset_mv": comp_offset_mv,
+        "in_vx_pa": ends[noise_code]["in_vx_pa"],
+        "frozen_noise_na": max(frozen_na),
+    }
+    return params, noise_code
+
+
+def transistor_ceq(folder):
+    figures = simulate("fixture", folder)
+    ceq = {}
+    for code in FIXTURE_CODES:
+        if code not in figures:
+            raise BenchError(f"fixture.sp printed no sweep for code {code}")
+        try:
+            ceq[code] = ceq_10khz_pf(read_sweep(folder / f"fixture_code{code}.txt"))
+        except SweepError as error:
+            raise BenchError(str(error)) from error
+    return ceq
+
+
+def model_figures(params, code):
+    ceq_f = core.trim_map(params)[code] * 1e-12
+    r_ohm = params["r_kohm"] * 1e3
+    c2_f = params["c2_pf"] * 1e-12
+    return {
+        "rs_1mhz_ohm": core.series_resistance_ohm(core.admittance(params, code, 1e6)),
+        "rp_100hz_mohm": core.parallel_resistance_mohm(core.admittance(params, code, 100.0)),
+        "fz_khz": core.filter_zero_hz(r_ohm, ceq_f) * 1e-3,
+        "fp_khz": core.filter_pole_hz(r_ohm, ceq_f, c2_f) * 1e-3,
+    }
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set; run this bench through signoff")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no such run folder")
+
+    # Simulate the blocks and keep their figures
+    progress(f"block simulations at {corner}")
+    values, noise_code = block_parameters(corner, folder)
+    path = write_parameters(folder / "model_params.json", values)
+    params = load_parameters(path)
+    progress(f"wrote {path}")
+    for key, value in params.items():
+        if key != "corner":
+            print(f"{key} = {value:.6g}")
+
+    # Compare the trim map with the whole fixture on transistors
+    progress("simulating the impedance fixture at codes 0, 16 and 31")
+    ceq_map = core.trim_map(params)
+    ceq_tr = transistor_ceq(folder)
+    for code in FIXTURE_CODES:
+        print(f"code = {code}")
+        print(f"ceq_tr_pf = {ceq_tr[code]:.6g}")
+        print(f"ceq_model_pf = {ceq_map[code]:.6g}")
+        print(f"ceq_err_pct = {core.ceq_err_pct(ceq_map[code], ceq_tr[code]):.4g}")
+        for name, value in model_figures(params, code).items():
+            print(f"{name} = {value:.6g}")
+
+        # The noise current is the worse end's, so its density at vctrl is printed there only.
+        if code == noise_code:
+            print(f"vn_1mhz_nv = {core.vctrl_noise_nv(params, code, 1e6):.6g}")
+
+    # Calibrate the model's parts
+    progress(f"calibrating {DRAWS} draws in the model")
+    mismatch = calibration.load_mismatch(MISMATCH, corner)
+    inputs = calibration.CalibrationInputs.from_parameters(params, ceq_map)
+    result = calibration.run_draws(inputs, mismatch, draws=DRAWS, seed=calibration.DEFAULT_SEED)
+    draws_path = calibration.write_draws(result, folder / "model_draws.csv")
+    progress(f"wrote {draws_path}")
+    print(f"The yield and trim error figures below come from the model's {DRAWS} draws at {corner}, "
+          "not from transistors.")
+    for name, value in calibration.yield_figures(result).items():
+        print(f"{name} = {value:.6g}")
+    print("C2 correction table, judged by the model only, codes 0 to 31: "
+          + calibration.format_table(result.table))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,142 @@
+# Calibration model tests
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.calibration import (BITS, CODES, TARGET_PF, CalibrationInputs, Mismatch,
+                               MismatchError, calibrate, correction_table, frozen_noise_ua,
+                               load_mismatch, run_draws, successive_approximation, worst,
+                               write_draws, yield_figures)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MISMATCH = ROOT / "model" / "mismatch.toml"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# the design equation's map, 331 to 509 pF
+PLAN_MAP = np.linspace(331.0, 509.0, CODES)
+STEP_PF = PLAN_MAP[1] - PLAN_MAP[0]
+NO_MISMATCH = Mismatch("tt", 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+def ideal_inputs(ceq_map_pf=PLAN_MAP, i_ramp_ua=30.0):
+    return CalibrationInputs(corner="tt", ceq_map_pf=tuple(ceq_map_pf), c2_pf=40.0,
+                             i_ramp_ua=i_ramp_ua, g_out_us=0.0, comp_offset_mv=0.0,
+                             frozen_noise_na=0.0, in_vx_pa=0.0)
+
+
+def search_one(ceq_map_pf, i_ramp_ua=30.0):
+    maps = np.asarray(ceq_map_pf, dtype=float)[np.newaxis, :]
+    current = np.full((1, BITS), i_ramp_ua)
+    return int(successive_approximation(maps, np.array([40.0]), current, np.array([0.937]),
+                                        0.0)[0])
+
+
+def test_ideal_capacitor_within_half_step():
+    # Allow 1% of a step for vthr's rounding to 0.937 V
+    for shift_pf in np.linspace(-60.0, 60.0, 41):
+        ceq_map = PLAN_MAP + shift_pf
+        code = search_one(ceq_map)
+        print(f"shift {shift_pf:+.1f} pF: code {code}, Ceq {ceq_map[code]:.2f} pF")
+        assert abs(ceq_map[code] - TARGET_PF) <= 0.51 * STEP_PF
+
+
+def test_shifted_map_lands_on_expected_code():
+    base = search_one(PLAN_MAP)
+    assert base == 16
+    for steps in (-5, -3, 2, 6):
+        code = search_one(PLAN_MAP - steps * STEP_PF)
+        print(f"map moved by {-steps:+d} steps: code {code}")
+        assert code == base + steps
+
+    # a map moved by a known part of a step lands on the code nearest 420 pF
+    ceq_map = PLAN_MAP + 10.0
+    assert search_one(ceq_map) == int(np.argmin(np.abs(ceq_map - TARGET_PF)))
+
+
+def test_ramp_current_error_raises_capacitance():
+    rng = np.random.default_rng(1)
+    _, nominal, _ = calibrate(rng, ideal_inputs(), NO_MISMATCH, 1)
+    _, high, _ = calibrate(rng, ideal_inputs(i_ramp_ua=30.0 * 1.03), NO_MISMATCH, 1)
+    print(f"ramp +3%: trimmed error {nominal[0]:+.2f}% -> {high[0]:+.2f}%")
+
+    # The search trims Ctot, so 3% more ramp shows as 3% of 460 pF more Ceq
+    expected = 3.0 * 460.0 / 420.0
+    assert high[0] - nominal[0] == pytest.approx(expected, abs=STEP_PF / TARGET_PF * 100.0)
+
+
+def test_frozen_noise_rms():
+    draws = frozen_noise_ua(np.random.default_rng(7), 2000, 130.0)
+    rms_na = float(np.sqrt(np.mean(draws ** 2))) * 1e3
+    print(f"frozen noise: {rms_na:.1f} nA rms over {draws.size} trials, 130 nA given")
+    assert draws.shape == (2000, BITS)
+    assert rms_na == pytest.approx(130.0, rel=0.1)
+
+
+def test_worst_in_both_orders():
+    assert worst([-3.0, 2.0]) == -3.0
+    assert worst([2.0, -3.0]) == -3.0
+    assert worst([3.0, -2.0]) == 3.0
+    assert worst([-2.0, 3.0]) == 3.0
+
+
+def test_missing_mismatch_key():
+    path = CASES / "calibration_missing_key.toml"
+    with pytest.raises(MismatchError, match=r"calibration_missing_key\.toml.*tt\.comp_offset"):
+        load_mismatch(path, "tt")
+
+
+def test_garbled_mismatch_value():
+    path = CASES / "calibration_garbled.toml"
+    with pytest.raises(MismatchError,
+                       match=r"calibration_garbled\.toml.*tt\.ramp_mismatch\.sigma_pct"):
+        load_mismatch(path, "tt")
+
+
+def test_missing_mismatch_file_and_corner():
+    with pytest.raises(MismatchError, match=r"calibration_absent\.toml"):
+        load_mismatch(CASES / "calibration_absent.toml", "tt")
+    with pytest.raises(MismatchError, match=r"mismatch\.toml.*corner nocorner"):
+        load_mismatch(MISMATCH, "nocorner")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_project_mismatch_file(corner):
+    mismatch = load_mismatch(MISMATCH, corner)
+    print(f"{corner}: {mismatch}")
+    assert mismatch.corner == corner
+
+
+def test_correction_table_moves_ends_only():
+    table = correction_table(ideal_inputs())
+    print("table:", table)
+    assert len(table) == CODES
+    assert set(table) <= {-1, 0, 1}
+    assert table[0] == 1 and table[-1] == -1
+    assert table[15] == 0 and table[16] == 0
+
+
+def test_draws_are_seeded():
+    inputs = ideal_inputs()
+    first = yield_figures(run_draws(inputs, NO_MISMATCH, draws=200, seed=3))
+    second = yield_figures(run_draws(inputs, NO_MISMATCH, draws=200, seed=3))
+    print(first)
+    assert first == second
+    assert first["yield_pct"] == 100.0
+
+
+def test_parameters_and_draw_file(tmp_path):
+    params = {"corner": "tt", "c2_pf": 40.0, "i_ramp_ua": 30.0, "g_out_us": 0.3,
+              "comp_offset_mv": 0.0, "frozen_noise_na": 130.0}
+    with pytest.raises(ValueError, match="in_vx_pa"):
+        CalibrationInputs.from_parameters(params, PLAN_MAP)
+
+    inputs = CalibrationInputs.from_parameters(dict(params, in_vx_pa=40.0), PLAN_MAP)
+    result = run_draws(inputs, load_mismatch(MISMATCH, "tt"), draws=50)
+    path = write_draws(result, tmp_path / "draws.csv")
+    lines = path.read_text().splitlines()
+    print(f"{path.name}: {len(lines)} lines, first {lines[1]}")
+    assert lines[0] == "draw,code,trimmed_err_pct,untrimmed_err_pct"
+    assert len(lines) == 51
