@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import calibration, core  # noqa: E402
-from model.impedance import SweepError, ceq_10khz_pf, read_sweep  # noqa: E402
+from model.impedance import SweepError, ceq_10khz_pf, read_sweep, rs_1mhz_ohm  # noqa: E402
 from model.parameters import load_parameters, write_parameters  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -92,7 +92,7 @@ def need(figures, deck, names, code=None):
 def block_parameters(corner, folder):
     # Simulate the core with its trim at the ends of the map
     core_figures = simulate("core", folder)
-    names = ("c_base_pf", "k", "gmo_us", "g_out_us", "c_t_pf", "in_vx_pa")
+    names = ("c_base_pf", "k", "chain_pole_mhz", "gmo_us", "g_out_us", "c_t_pf", "in_vx_pa")
     ends = {code: dict(zip(names, need(core_figures, "core", names, code))) for code in END_CODES}
     for code, values in ends.items():
         progress(f"code {code}: " + ", ".join(f"{name} {value:.5g}" for name, value in values.items()))
@@ -107,6 +107,11 @@ def block_parameters(corner, folder):
     r_kohm, c2_pf = need(simulate("lf", folder), "lf", ("r_kohm", "c2_pf"))
     (i_ramp_ua,) = need(simulate("ramp", folder), "ramp", ("i_ramp_ua",))
     (comp_offset_mv,) = need(simulate("comp", folder), "comp", ("comp_offset_mv",))
+
+    # Take the offset DAC's steps and the chain offset, each sign from its own code 0
+    odac = simulate("odac", folder)
+    source = dict(zip((0, 1, 31), need(odac, "odac", ("it_s1_m0_ua", "it_s1_m1_ua", "it_s1_m31_ua"))))
+    sink = dict(zip((0, 1, 31), need(odac, "odac", ("it_s0_m0_ua", "it_s0_m1_ua", "it_s0_m31_ua"))))
 
     # Take the frozen noise, with the copier checked to be in its loop
     frozen = simulate("frozen", folder)
@@ -128,6 +133,7 @@ def block_parameters(corner, folder):
         "c_t_pf": (ends[0]["c_t_pf"] + ends[31]["c_t_pf"]) / 2 + c_az_pf,
         "k_code0": ends[0]["k"],
         "k_code31": ends[31]["k"],
+        "chain_pole_mhz": (ends[0]["chain_pole_mhz"] + ends[31]["chain_pole_mhz"]) / 2,
         "gmo_us": (ends[0]["gmo_us"] + ends[31]["gmo_us"]) / 2,
         "g_out_us": max(ends[0]["g_out_us"], ends[31]["g_out_us"]) + g_az_us,
         "c2_pf": c2_pf,
@@ -136,21 +142,27 @@ def block_parameters(corner, folder):
         "comp_offset_mv": comp_offset_mv,
         "in_vx_pa": ends[noise_code]["in_vx_pa"],
         "frozen_noise_na": max(frozen_na),
+        "odac_step_sink_ua": sink[0] - sink[1],
+        "odac_step_source_ua": source[1] - source[0],
+        "odac_full_sink_ua": sink[0] - sink[31],
+        "odac_full_source_ua": source[31] - source[0],
+        "chain_offset_ua": source[0],
     }
     return params, noise_code
 
 
-def transistor_ceq(folder):
+def transistor_figures(folder):
     figures = simulate("fixture", folder)
-    ceq = {}
+    found = {}
     for code in FIXTURE_CODES:
         if code not in figures:
             raise BenchError(f"fixture.sp printed no sweep for code {code}")
         try:
-            ceq[code] = ceq_10khz_pf(read_sweep(folder / f"fixture_code{code}.txt"))
+            sweep = read_sweep(folder / f"fixture_code{code}.txt")
+            found[code] = {"ceq_tr_pf": ceq_10khz_pf(sweep), "rs_tr_1mhz_ohm": rs_1mhz_ohm(sweep)}
         except SweepError as error:
             raise BenchError(str(error)) from error
-    return ceq
+    return found
 
 
 def model_figures(params, code):
@@ -188,12 +200,14 @@ def main():
     # Compare the trim map with the whole fixture on transistors
     progress("simulating the impedance fixture at codes 0, 16 and 31")
     ceq_map = core.trim_map(params)
-    ceq_tr = transistor_ceq(folder)
+    transistors = transistor_figures(folder)
     for code in FIXTURE_CODES:
+        ceq_tr = transistors[code]["ceq_tr_pf"]
         print(f"code = {code}")
-        print(f"ceq_tr_pf = {ceq_tr[code]:.6g}")
+        print(f"ceq_tr_pf = {ceq_tr:.6g}")
         print(f"ceq_model_pf = {ceq_map[code]:.6g}")
-        print(f"ceq_err_pct = {core.ceq_err_pct(ceq_map[code], ceq_tr[code]):.4g}")
+        print(f"ceq_err_pct = {core.ceq_err_pct(ceq_map[code], ceq_tr):.4g}")
+        print(f"rs_tr_1mhz_ohm = {transistors[code]['rs_tr_1mhz_ohm']:.6g}")
         for name, value in model_figures(params, code).items():
             print(f"{name} = {value:.6g}")
 
@@ -208,8 +222,8 @@ def main():
     result = calibration.run_draws(inputs, mismatch, draws=DRAWS, seed=calibration.DEFAULT_SEED)
     draws_path = calibration.write_draws(result, folder / "model_draws.csv")
     progress(f"wrote {draws_path}")
-    print(f"The yield and trim error figures below come from the model's {DRAWS} draws at {corner}, "
-          "not from transistors.")
+    print(f"The yield, trim error and offset figures below come from the model's {DRAWS} draws "
+          f"at {corner}, not from transistors.")
     for name, value in calibration.yield_figures(result).items():
         print(f"{name} = {value:.6g}")
     print("C2 correction table, judged by the model only, codes 0 to 31: "

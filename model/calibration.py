@@ -15,6 +15,9 @@ TARGET_PF = 420.0
 LIMIT_PCT = 4.0
 PERCENTILE = 99.73
 
+# DC current into t that the charge pump can take once done
+OFFSET_DONE_LIMIT_UA = 0.5
+
 VRST_V = 0.60
 VTHR_V = 0.937
 CLOCK_MHZ = 10.0
@@ -29,7 +32,8 @@ MIM_EXTREME = 0.12
 DEFAULT_SEED = 20240
 
 PARAMETER_KEYS = ("corner", "c2_pf", "i_ramp_ua", "g_out_us", "comp_offset_mv",
-                  "frozen_noise_na", "in_vx_pa")
+                  "frozen_noise_na", "in_vx_pa", "chain_offset_ua", "odac_step_sink_ua",
+                  "odac_step_source_ua", "odac_full_sink_ua", "odac_full_source_ua")
 
 # source: (field, meaning)
 MISMATCH_SOURCES = {
@@ -40,6 +44,7 @@ MISMATCH_SOURCES = {
     "copier_residual": ("value_na", "copier's residual offset as the ramp sees it"),
     "mim_base": ("sigma_pct", "base capacitor C, local MIM mismatch"),
     "mim_c2": ("sigma_pct", "C2, local MIM mismatch"),
+    "chain_offset": ("sigma_ua", "chain's DC current into t at code 16, sigma"),
 }
 
 
@@ -57,6 +62,11 @@ class CalibrationInputs:
     comp_offset_mv: float
     frozen_noise_na: float
     in_vx_pa: float
+    chain_offset_ua: float
+    odac_step_sink_ua: float
+    odac_step_source_ua: float
+    odac_full_sink_ua: float
+    odac_full_source_ua: float
 
     def __post_init__(self):
         values = np.asarray(self.ceq_map_pf, dtype=float)
@@ -80,6 +90,11 @@ class CalibrationInputs:
             comp_offset_mv=float(params["comp_offset_mv"]),
             frozen_noise_na=float(params["frozen_noise_na"]),
             in_vx_pa=float(params["in_vx_pa"]),
+            chain_offset_ua=float(params["chain_offset_ua"]),
+            odac_step_sink_ua=float(params["odac_step_sink_ua"]),
+            odac_step_source_ua=float(params["odac_step_source_ua"]),
+            odac_full_sink_ua=float(params["odac_full_sink_ua"]),
+            odac_full_source_ua=float(params["odac_full_source_ua"]),
         )
 
 
@@ -93,6 +108,7 @@ class Mismatch:
     copier_residual_na: float
     mim_base_pct: float
     mim_c2_pct: float
+    chain_offset_ua: float
 
 
 def load_mismatch(path, corner):
@@ -135,6 +151,7 @@ def load_mismatch(path, corner):
         copier_residual_na=values["copier_residual"],
         mim_base_pct=values["mim_base"],
         mim_c2_pct=values["mim_c2"],
+        chain_offset_ua=values["chain_offset"],
     )
 
 
@@ -192,6 +209,24 @@ def capacitor_mismatch(rng, draws, mismatch):
 def factor_mismatch(rng, draws, sigma_ratio):
     # Ceq is nearly all of C (1 + k), so the factor's spread moves the whole map
     return 1.0 + sigma_ratio * rng.standard_normal((draws, 1))
+
+
+# Offset left once done
+
+def offset_done_ua(offset_ua, inputs):
+    # The comparator's offset in the offset search is not modelled.
+    offset_ua = np.asarray(offset_ua, dtype=float)[..., np.newaxis]
+
+    # Take each sign's codes as a straight line from code 1's step to full scale
+    # at code 31, the two codes that the block simulation measures.
+    sink = np.linspace(inputs.odac_step_sink_ua, inputs.odac_full_sink_ua, CODES - 1)
+    source = np.linspace(inputs.odac_step_source_ua, inputs.odac_full_source_ua, CODES - 1)
+    sink, source = np.insert(sink, 0, 0.0), np.insert(source, 0, 0.0)
+
+    # sink a current into t and source one out of it, at the nearest code
+    left = offset_ua + np.where(offset_ua > 0, -sink, source)
+    nearest = np.argmin(np.abs(left), axis=-1)[..., np.newaxis]
+    return np.take_along_axis(left, nearest, axis=-1)[..., 0]
 
 
 # Search
@@ -286,12 +321,13 @@ class DrawResult:
     table: tuple
     spread_trimmed_pct: np.ndarray
     spread_corrected_pct: np.ndarray
+    offset_done_ua: np.ndarray
 
 
 def run_draws(inputs, mismatch, draws=1000, seed=DEFAULT_SEED):
     if draws < 1:
         raise ValueError(f"draws must be positive, not {draws}")
-    corner_stream, spread_stream, mim_stream = np.random.SeedSequence(seed).spawn(3)
+    corner_stream, spread_stream, mim_stream, offset_stream = np.random.SeedSequence(seed).spawn(4)
 
     # parts at the corner
     code, trimmed, untrimmed = calibrate(np.random.default_rng(corner_stream), inputs,
@@ -304,8 +340,13 @@ def run_draws(inputs, mismatch, draws=1000, seed=DEFAULT_SEED):
     _, spread, _, corrected = calibrate(np.random.default_rng(spread_stream), inputs, mismatch,
                                         draws, mim_scale=mim_scale, table=table)
 
+    # each part's chain offset, corrected at the nearest DAC code
+    offset_ua = inputs.chain_offset_ua + mismatch.chain_offset_ua \
+        * np.random.default_rng(offset_stream).standard_normal(draws)
+    offset_done = offset_done_ua(offset_ua, inputs)
+
     return DrawResult(inputs.corner, seed, code, trimmed, untrimmed, tuple(table),
-                      spread, corrected)
+                      spread, corrected, offset_done)
 
 
 def yield_figures(result):
@@ -319,6 +360,9 @@ def yield_figures(result):
         "err_9973_pct": float(np.percentile(np.abs(result.spread_trimmed_pct), PERCENTILE)),
         "err_9973_corrected_pct": float(np.percentile(np.abs(result.spread_corrected_pct),
                                                       PERCENTILE)),
+        "offset_done_3sigma_ua": float(np.percentile(np.abs(result.offset_done_ua), PERCENTILE)),
+        "offset_done_yield_pct": float(np.mean(np.abs(result.offset_done_ua)
+                                               <= OFFSET_DONE_LIMIT_UA) * 100.0),
     }
 
 
@@ -327,8 +371,8 @@ def write_draws(result, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["draw", "code", "trimmed_err_pct", "untrimmed_err_pct"])
-        for index, (code, trimmed, untrimmed) in enumerate(
-                zip(result.code, result.trimmed_pct, result.untrimmed_pct)):
-            writer.writerow([index, int(code), f"{trimmed:.4f}", f"{untrimmed:.4f}"])
+        writer.writerow(["draw", "code", "trimmed_err_pct", "untrimmed_err_pct", "offset_done_ua"])
+        for index, (code, trimmed, untrimmed, offset) in enumerate(
+                zip(result.code, result.trimmed_pct, result.untrimmed_pct, result.offset_done_ua)):
+            writer.writerow([index, int(code), f"{trimmed:.4f}", f"{untrimmed:.4f}", f"{offset:.4f}"])
     return path

@@ -20,12 +20,18 @@ def trim_map(params):
     return params["c_base_pf"] * (1.0 + gain(params, np.arange(CODES))) + params["c_t_pf"]
 
 
+def chain_gain(params, code, frequency):
+    # K(f) = k / (1 + jf/fp), one pole for the chain's lag
+    frequency = np.asarray(frequency, dtype=float)
+    return gain(params, code) / (1.0 + 1j * frequency / (params["chain_pole_mhz"] * 1e6))
+
+
 def admittance(params, code, frequency):
-    # Y = jwC (1 + k) / (1 + jwC/gmo) + jw c_t + g_out
+    # Y = jwC (1 + K(f)) / (1 + jwC/gmo) + jw c_t + g_out
     jw = 2j * math.pi * np.asarray(frequency, dtype=float)
     c_base = params["c_base_pf"] * 1e-12
     gmo = params["gmo_us"] * 1e-6
-    multiplied = jw * c_base * (1.0 + gain(params, code)) / (1.0 + jw * c_base / gmo)
+    multiplied = jw * c_base * (1.0 + chain_gain(params, code, frequency)) / (1.0 + jw * c_base / gmo)
     return multiplied + jw * params["c_t_pf"] * 1e-12 + params["g_out_us"] * 1e-6
 
 

@@ -11,6 +11,7 @@ KEYS = {
     "c_t_pf": "pF",
     "k_code0": "current gain",
     "k_code31": "current gain",
+    "chain_pole_mhz": "MHz",
     "gmo_us": "uS",
     "g_out_us": "uS",
     "c2_pf": "pF",
@@ -19,11 +20,16 @@ KEYS = {
     "comp_offset_mv": "mV",
     "in_vx_pa": "pA/rtHz",
     "frozen_noise_na": "nA rms",
+    "odac_step_sink_ua": "uA",
+    "odac_step_source_ua": "uA",
+    "odac_full_sink_ua": "uA",
+    "odac_full_source_ua": "uA",
+    "chain_offset_ua": "uA into t",
 }
 
-# Every figure but the comparator's offset is a magnitude, so a sign or a zero
-# there means a wrong measurement rather than a design to model.
-SIGNED = {"comp_offset_mv"}
+# Every figure but the two offsets is a magnitude, so a sign or a zero there
+# means a wrong measurement rather than a design to model.
+SIGNED = {"comp_offset_mv", "chain_offset_ua"}
 
 
 class ParameterError(ValueError):
@@ -53,6 +59,13 @@ def _check(path, data):
             raise ParameterError(f"{path}: key {key} must be a finite number in {KEYS[key]}, found {value!r}")
         if key not in SIGNED and value <= 0:
             raise ParameterError(f"{path}: key {key} must be positive, found {value!r}")
+
+    # reject a DAC whose full scale is no larger than its step
+    for sign in ("sink", "source"):
+        step, full = data[f"odac_step_{sign}_ua"], data[f"odac_full_{sign}_ua"]
+        if full <= step:
+            raise ParameterError(f"{path}: odac_full_{sign}_ua = {full!r} must exceed "
+                                 f"odac_step_{sign}_ua = {step!r}")
 
     return {key: (data[key] if key == "corner" else float(data[key])) for key in KEYS}
 

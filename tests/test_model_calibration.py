@@ -7,8 +7,8 @@ import pytest
 
 from model.calibration import (BITS, CODES, TARGET_PF, CalibrationInputs, Mismatch,
                                MismatchError, calibrate, correction_table, frozen_noise_ua,
-                               load_mismatch, run_draws, successive_approximation, worst,
-                               write_draws, yield_figures)
+                               load_mismatch, offset_done_ua, run_draws,
+                               successive_approximation, worst, write_draws, yield_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,13 +18,20 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # the design equation's map, 331 to 509 pF
 PLAN_MAP = np.linspace(331.0, 509.0, CODES)
 STEP_PF = PLAN_MAP[1] - PLAN_MAP[0]
-NO_MISMATCH = Mismatch("tt", 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+NO_MISMATCH = Mismatch("tt", 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+# offset DAC steps as the logic testbench models them, each full scale exactly 31 steps
+SINK_UA = 0.37
+SOURCE_UA = 0.41
+DAC_KEYS = {"odac_step_sink_ua": SINK_UA, "odac_step_source_ua": SOURCE_UA,
+            "odac_full_sink_ua": 31 * SINK_UA, "odac_full_source_ua": 31 * SOURCE_UA}
 
 
-def ideal_inputs(ceq_map_pf=PLAN_MAP, i_ramp_ua=30.0):
+def ideal_inputs(ceq_map_pf=PLAN_MAP, i_ramp_ua=30.0, chain_offset_ua=0.15):
     return CalibrationInputs(corner="tt", ceq_map_pf=tuple(ceq_map_pf), c2_pf=40.0,
                              i_ramp_ua=i_ramp_ua, g_out_us=0.0, comp_offset_mv=0.0,
-                             frozen_noise_na=0.0, in_vx_pa=0.0)
+                             frozen_noise_na=0.0, in_vx_pa=0.0,
+                             chain_offset_ua=chain_offset_ua, **DAC_KEYS)
 
 
 def search_one(ceq_map_pf, i_ramp_ua=30.0):
@@ -75,6 +82,45 @@ def test_frozen_noise_rms():
     assert rms_na == pytest.approx(130.0, rel=0.1)
 
 
+def test_offset_of_whole_steps_leaves_nothing():
+    inputs = ideal_inputs()
+    steps = np.array([0, 1, 5, 16, 30, 31])
+    sunk = offset_done_ua(steps * SINK_UA, inputs)
+    sourced = offset_done_ua(-steps * SOURCE_UA, inputs)
+    print(f"left after whole steps: sink {sunk}, source {sourced}")
+    assert np.allclose(sunk, 0.0, atol=1e-12)
+    assert np.allclose(sourced, 0.0, atol=1e-12)
+
+
+def test_offset_beyond_full_scale_leaves_the_excess():
+    inputs = ideal_inputs()
+    left = offset_done_ua([31 * SINK_UA + 0.8, -(31 * SOURCE_UA + 0.6)], inputs)
+    print(f"left beyond full scale: {left}")
+    assert left == pytest.approx([0.8, -0.6], abs=1e-12)
+
+
+def test_offset_uses_each_sign_own_step():
+    # Three source steps sunk leave 3 (0.41 - 0.37) = 0.12 uA, and three sink
+    # steps sourced are overcorrected by as much, both +0.12 uA.
+    inputs = ideal_inputs()
+    left = offset_done_ua([3 * SOURCE_UA, -3 * SINK_UA], inputs)
+    print(f"left with unequal steps: {left}")
+    assert left == pytest.approx([0.12, 0.12], abs=1e-12)
+
+    # 1.0 uA is nearest 3 sink steps (1.11 uA), and -1.0 uA 2 source steps (0.82 uA)
+    left = offset_done_ua([1.0, -1.0], inputs)
+    assert left == pytest.approx([-0.11, -0.18], abs=1e-12)
+
+
+def test_offset_in_range_left_within_half_step():
+    inputs = ideal_inputs()
+    offset = np.linspace(-31 * SOURCE_UA, 31 * SINK_UA, 2001)
+    left = offset_done_ua(offset, inputs)
+    half = np.where(offset > 0, SINK_UA, SOURCE_UA) / 2
+    print(f"largest left in range: {np.max(np.abs(left)):.4f} uA")
+    assert np.all(np.abs(left) <= half + 1e-12)
+
+
 def test_worst_in_both_orders():
     assert worst([-3.0, 2.0]) == -3.0
     assert worst([2.0, -3.0]) == -3.0
@@ -107,6 +153,7 @@ def test_project_mismatch_file(corner):
     mismatch = load_mismatch(MISMATCH, corner)
     print(f"{corner}: {mismatch}")
     assert mismatch.corner == corner
+    assert mismatch.chain_offset_ua > 0
 
 
 def test_correction_table_moves_ends_only():
@@ -126,10 +173,15 @@ def test_draws_are_seeded():
     assert first == second
     assert first["yield_pct"] == 100.0
 
+    # 0.15 uA is less than half a sink step, so code 0 leaves all of it
+    assert first["offset_done_3sigma_ua"] == pytest.approx(0.15)
+    assert first["offset_done_yield_pct"] == 100.0
+
 
 def test_parameters_and_draw_file(tmp_path):
     params = {"corner": "tt", "c2_pf": 40.0, "i_ramp_ua": 30.0, "g_out_us": 0.3,
-              "comp_offset_mv": 0.0, "frozen_noise_na": 130.0}
+              "comp_offset_mv": 0.0, "frozen_noise_na": 130.0, "chain_offset_ua": 0.15,
+              **DAC_KEYS}
     with pytest.raises(ValueError, match="in_vx_pa"):
         CalibrationInputs.from_parameters(params, PLAN_MAP)
 
@@ -138,5 +190,5 @@ def test_parameters_and_draw_file(tmp_path):
     path = write_draws(result, tmp_path / "draws.csv")
     lines = path.read_text().splitlines()
     print(f"{path.name}: {len(lines)} lines, first {lines[1]}")
-    assert lines[0] == "draw,code,trimmed_err_pct,untrimmed_err_pct"
+    assert lines[0] == "draw,code,trimmed_err_pct,untrimmed_err_pct,offset_done_ua"
     assert len(lines) == 51

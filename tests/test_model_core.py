@@ -18,9 +18,10 @@ C1_F = 420e-12
 C2_F = 40e-12
 
 
-def ideal(c_base_pf=15.0, k0=20.0, k31=32.0, c_t_pf=10.0, gmo_us=1e12, g_out_us=0.0):
+def ideal(c_base_pf=15.0, k0=20.0, k31=32.0, c_t_pf=10.0, gmo_us=1e12, g_out_us=0.0,
+          chain_pole_mhz=1e12):
     return {"c_base_pf": c_base_pf, "k_code0": k0, "k_code31": k31, "c_t_pf": c_t_pf,
-            "gmo_us": gmo_us, "g_out_us": g_out_us}
+            "gmo_us": gmo_us, "g_out_us": g_out_us, "chain_pole_mhz": chain_pole_mhz}
 
 
 def filter_polynomials():
@@ -76,6 +77,31 @@ def test_model_series_resistance_is_one_over_gain_and_gmo():
     assert core.series_resistance_ohm(y) == pytest.approx(1.0 / (28.0 * 55e-6), rel=1e-9)
 
 
+def test_chain_gain_is_down_45_degrees_at_its_pole():
+    params = ideal(k0=27.0, k31=27.0, chain_pole_mhz=5.0)
+    lagged = core.chain_gain(params, 0, 5e6)
+    print(f"K at the pole: {abs(lagged):.4f} at {math.degrees(np.angle(lagged)):.2f} deg")
+    assert abs(lagged) == pytest.approx(27.0 / math.sqrt(2.0), rel=1e-12)
+    assert math.degrees(np.angle(lagged)) == pytest.approx(-45.0, rel=1e-12)
+    assert core.chain_gain(params, 0, 0.0) == pytest.approx(27.0)
+
+
+def test_chain_pole_gives_back_its_series_resistance():
+    # With an ideal follower and no c_t, Rs = k x / (w C ((1 + k)^2 + x^2)), x = f/fp:
+    # 27 * 0.2 / (2 pi 1 MHz * 15 pF * 784.04) = 73.08 Ohm for a pole at 5 MHz.
+    params = ideal(c_base_pf=15.0, k0=27.0, k31=27.0, c_t_pf=0.0, chain_pole_mhz=5.0)
+    rs = core.series_resistance_ohm(core.admittance(params, 0, 1e6))
+    x = 0.2
+    expected = 27.0 * x / (2 * math.pi * 1e6 * 15e-12 * (28.0 ** 2 + x ** 2))
+    print(f"Rs at 1 MHz with a 5 MHz pole: {rs:.3f} Ohm, {expected:.3f} expected")
+    assert expected == pytest.approx(73.08, abs=0.01)
+    assert rs == pytest.approx(expected, rel=1e-9)
+
+    # the lag leaves Ceq at 10 kHz alone
+    y = core.admittance(params, 0, 10e3)
+    assert core.ceq_pf(y, 10e3) == pytest.approx(core.trim_map(params)[0], rel=1e-4)
+
+
 def test_model_parallel_resistance_is_the_output_conductance():
     params = ideal(g_out_us=0.25)
     assert core.parallel_resistance_mohm(core.admittance(params, 31, 100.0)) == pytest.approx(4.0, rel=1e-6)
@@ -104,6 +130,7 @@ def test_missing_parameter_file_fails(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("model_params_missing_key.json", "missing key k_code31"),
+    ("model_params_missing_odac_step.json", "missing key odac_step_source_ua"),
     ("model_params_garbled.json", "not valid JSON"),
     ("model_params_bad_value.json", "key k_code31 must be a finite number"),
     ("model_params_unknown_key.json", "unknown key k_code16"),
@@ -121,3 +148,13 @@ def test_write_refuses_a_missing_or_infinite_value(tmp_path):
     with pytest.raises(ParameterError, match="key in_vx_pa must be a finite number"):
         write_parameters(tmp_path / "b.json", {**params, "in_vx_pa": math.nan})
     assert not (tmp_path / "a.json").exists() and not (tmp_path / "b.json").exists()
+
+
+def test_write_refuses_an_offset_dac_without_range(tmp_path):
+    params = load_parameters(CASES / "model_params_good.json")
+    flat = {**params, "odac_full_sink_ua": params["odac_step_sink_ua"]}
+    with pytest.raises(ParameterError, match="odac_full_sink_ua .* must exceed odac_step_sink_ua"):
+        write_parameters(tmp_path / "c.json", flat)
+    with pytest.raises(ParameterError, match="key odac_step_source_ua must be positive"):
+        write_parameters(tmp_path / "d.json", {**params, "odac_step_source_ua": -0.39})
+    assert load_parameters(write_parameters(tmp_path / "e.json", {**params, "chain_offset_ua": -2.0}))

@@ -76,6 +76,16 @@ foreach code 0 31
   set ctt = "$&ctt"
   set cbase = "$&c_base"
 
+  * take the chain's lag at 1 MHz as one pole, from the phase of its gain
+  ac lin 1 1meg 1meg
+  let chain = -i(vvx)/(-i(vsense))
+  let chain_k = mag(chain)
+  let chain_phase_deg = 180/pi*ph(chain)
+  let chain_pole_mhz = 1/tan(-ph(chain))
+  echo "chain_k_1mhz = $&chain_k"
+  echo "chain_phase_deg = $&chain_phase_deg"
+  echo "chain_pole_mhz = $&chain_pole_mhz"
+
   * Drive vx with t held. In the circuit vx follows t through the closed switch,
   * so the capacitance at t is what both drives draw, less the base capacitor.
   alter vt ac = 0

@@ -57,8 +57,8 @@ foreach code 0 16 31
   reset
   echo "code = $code"
 
-  * sweep Z = V(t)/I(t) a decade either side of 10 kHz
-  ac dec 10 1k 100k
+  * sweep Z = V(t)/I(t) from 1 kHz to 1 MHz, for Ceq at 10 kHz and Rs at 1 MHz
+  ac dec 10 1k 1meg
   let zre = real(-v(t)/i(vt))
   let zim = imag(-v(t)/i(vt))
   wrdata fixture_code{$code}.txt zre zim
