@@ -155,6 +155,7 @@ def main():
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     runs, out = Path(args.runs), Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
     if not runs.is_dir():
         raise PlotError(f"{runs}: no sign-off runs; run make test or signoff run signoff/tokap.toml first")
 
