@@ -4,6 +4,8 @@ Tokap is a self-calibrating multiplied capacitor for the type-II loop filter of 
 
 The multiplier senses the current of the base capacitor with a degenerated nfet_01v8 pair in unity-gain feedback (the sense output vo, joined to the capacitor's lower plate a) and copies it 27 times through three cascaded, cascoded mirror stages of ratio 3 into the filter node t. Long pfet sources at the pair's drains take most of the tail current, so the loads, the sense output and the first stage carry only 1.7 uA and the chain's offset current stays small. A 5-bit binary trim array in parallel with the last stage sets k3, and the map is centred on the codes that the corners need. A current copier cancels the chain's offset during every trial, and a 5-bit sign-and-magnitude current DAC (tokap_odac), set by a search of its own after the last trial, keeps it cancelled once calibration is done.
 
+A Python model of the multiplier and its calibration, whose parameters come from block simulations at each corner, gives the trimmed yield over 1,000 parts, and the calibration logic goes through the kit's stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for integrating Tokap.
+
 The core with its base capacitor is drawn by layout/tokap_cmul.tcl from the kit's device generators in Magic, and every bench simulates its extracted netlist.
 
 ## Block diagram
@@ -87,9 +89,19 @@ layout/tokap_cmul.tcl reads circuits/tokap_cmul.spice and draws every device wit
 
 ![tokap_cmul layout](doc/tokap_cmul_layout.png)
 
+## Model
+
+model/ holds the model in two parts. model/core.py gives the multiplied capacitor's admittance, Y(f) = jwC (1 + K(f)) / (1 + jwC/gmo) + jw c_t + g_out, with K(f) = k / (1 + jf/fp), and from it the series and parallel resistance, the filter's zero and pole with R and C2, and the density at vctrl of the current noise at vx. Its trim map is the design equation, k linear in the code between the two ends. model/calibration.py runs the five trials of the search on that map with the error terms of the error budget (ramp mismatch, comparator offset, the copier's residual and frozen noise, the noise integrated during the ramp, the output conductance, capacitor and factor mismatch) over 1,000 seeded parts, and rounds each part's offset to the nearest code of tokap_odac for the offset left once done.
+
+The model bench (`benches/model.py`, a command bench) simulates the blocks at each corner with decks in benches/model/: the core with its trim array at codes 0 and 31 (C, the capacitance at t, k at 10 kHz and its phase at 1 MHz, gmo, the output conductance), tokap_az's output switch, tokap_lf, the ramp current, the comparator's offset, tokap_odac's steps, the current noise at vx and the frozen noise from .noise in the auto-zero state. It writes these to model_params.json in its run folder and compares the model's Ceq at 10 kHz with the whole impedance fixture on transistors at codes 0, 16 and 31 (model_agreement). The sigmas of the draws are in model/mismatch.toml, each with the mismatch run that gave it. The model also judges a table that would move the code found by one code at the ends of the map to undo C2's share of the MIM corner; the logic does not apply it, because no transistor run has confirmed it yet.
+
+## Logic and flow
+
+rtl/tokap_cal.sv is checked by its self-checking testbench rtl/tokap_cal_tb.sv (`benches/logic.py`), which follows every step of every trial and of the offset search cycle by cycle for target codes and offsets across both ends of their ranges, en released before rst_n, en pulses and glitches shorter than a cycle, rst_n pulsed after done and en falling in each step, and by a reset test that fails on any unknown output. `flow/run.py` takes the logic through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, a 10 MHz clock and a 5% derate, and times each corner alone on the routed design with its extracted parasitics.
+
 ## Results
 
-All figures below are from the clean-clone run of `bash .ci/run` on revision 237fdaa (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). Later revisions change only documents and the reasons on signoff/pending. The Python model and the logic's flow are not built yet. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
+All figures below are from the clean-clone run of `bash .ci/run` on revision 6049452 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The transistor figures equal those of the earlier sign-off of 237fdaa. The model rows come from the model bench in the same run, and the logic's rows from its RTL and the stock flow. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -107,7 +119,11 @@ All figures below are from the clean-clone run of `bash .ci/run` on revision 237
 | Phase margin, scaled output (phase_margin) | 50 deg min | 54.1 deg at ff_hot, code 31 | met |
 | Phase margin, sense output (phase_margin_follower) | 50 deg min | 97.9 deg | met |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | met |
-| Model agreement, flow rows | | not built yet | pending |
+| Model against transistors, Ceq at 10 kHz at codes 0, 16 and 31 (model_agreement) | 3% | 0.41% at ff_hot, code 16 | met |
+| Trimmed yield over 1,000 draws, model (model_trimmed_yield) | 99% | 100% at tt and ff_hot, 98.9% at ss_cold | printed (stretch) |
+| Routing and DRC violations of the logic (flow_violations) | 0 | 0 | met |
+| Setup slack, slow and fast (flow_setup_slow, flow_setup_fast) | 0 ns min | 48.50 ns and 49.46 ns | met |
+| Hold slack, slow and fast (flow_hold_slow, flow_hold_fast) | 0 ns min | 0.630 ns and 0.159 ns | met |
 
 The project's own rows hold the block budgets of the architecture:
 
@@ -128,13 +144,13 @@ The project's own rows hold the block budgets of the architecture:
 | comp_offset (sigma) | 0.45 mV | 0.368 mV | met |
 | comp_decision, comp_resolves | 50 ns, 1 | 22.0 ns, 1 | met |
 
-signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples, and the corners ended on codes 11 (tt), 4 (ss_cold) and 20 (ff_hot). The calibrate bench also prints the offset code, the class-A margin of the last stage (38.9% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (+46 nA at tt, +86 nA at ff_hot and -1.35 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.9 to 6.1 mV) and t just before and after the ramp stops (0.954 V and 0.938 V at tt). The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
+signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples, and the corners ended on codes 11 (tt), 4 (ss_cold) and 20 (ff_hot). The calibrate bench also prints the offset code, the class-A margin of the last stage (38.9% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (+46 nA at tt, +86 nA at ff_hot and -1.35 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.9 to 6.1 mV) and t just before and after the ramp stops (0.954 V and 0.938 V at tt). The model bench prints the model's trimmed error at the 99.73rd percentile (2.91% at tt, 4.33% at ss_cold, 2.70% at ff_hot, frozen noise included), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and a C2 correction that the logic does not apply; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
 
-Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone took 29.2 to 34.3 minutes on 8 cores in four runs of the same simulations (237fdaa, ab3e8d5, b844d1f and 30cc023; spec group 1665 to 1954 s, faults 58 to 73 s). Most of it is the 33 calibrate runs at 3.6 to 8.6 CPU minutes each; the design note "Run time of the calibrate bench" gives what was tried.
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of 6049452 took 28 minutes on 8 cores and 204 CPU minutes (spec group 1590 s, faults 80 s), which .ci/run prints at its end. That is over the 150 CPU minutes that CI on a 2-core machine allows, and ci_time stays on the pending list. Most of it is the 33 calibrate runs; the design note "Run time of the calibrate bench" gives what was tried.
 
 ## Commands
 
-You need the `signoff` command (the project's sign-off tool, installed on the design machines; `signoff help`), ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic with the sky130A tech files, GNU make and Python 3 with numpy, scipy and pytest. The kit is sky130A under $PDK_ROOT.
+You need the `signoff` command (the project's sign-off tool, installed on the design machines; `signoff help`), ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic with the sky130A tech files, the stock OpenROAD flow with OpenROAD and Yosys under $FLOW_HOME, GNU make and Python 3 with numpy, scipy and pytest (matplotlib for the datasheet's plots). The kit is sky130A under $PDK_ROOT.
 
 Run the main job, the whole circuit calibrating from power-up at the typical corner with the extracted core, which prints the code found, Ceq at 10 kHz, the error and the calibration time (about 5 CPU minutes):
 
@@ -146,7 +162,7 @@ Run the tests, which build the logic, the generated netlists and the layout, run
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row of the specification that is not met or not built yet, with its reason.
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and rewrites the crossings page in doc/, and `make layout-plot` redraws the layout plot.
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and rewrites the crossings page in doc/, `make flow` runs the stock flow on the logic alone into build/flow, and `make datasheet` redraws the datasheet's plots and the layout plot from the runs that `make test` leaves in build/signoff/tokap/spec (another run folder with `make datasheet RUNS=...`).
 
 ## Layout of the repository
 
@@ -155,8 +171,9 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 | circuits/ | one block a file, SPICE; tokap_trim.spice and tokap_odac.spice are written by their .py scripts |
 | layout/ | the Magic script that draws tokap_cmul, and the plot script |
 | rtl/ | tokap_cal.sv and its self-checking testbench |
-| benches/ | ngspice decks, the logic bench, the impedance post script and the crossings script |
-| model/ | the impedance extraction |
+| benches/ | ngspice decks, the model bench and its decks in benches/model/, the logic bench, the impedance post script, the crossings script and the datasheet's plot script |
+| model/ | the Python model (core.py, calibration.py), its parameter loader, the mismatch sigmas, and the impedance extraction |
+| flow/ | config.mk, SDC and the script of the stock OpenROAD flow for tokap_cal |
 | signoff/ | tokap.toml, the locked tokap.limits.toml, tokap_cmul.toml for the drawn core, and pending |
 | tests/ | pytest tests, cases/, faults/ |
-| doc/ | design review table, error budget, crossings, design notes, the layout plot |
+| doc/ | datasheet with its plots, design review table, error budget, crossings, design notes, the layout plot |

@@ -10,7 +10,7 @@ Unless a line says otherwise, the figures come from the clean-clone sign-off of 
 | C2 and wiring at t over the MIM corners | ±1.1% | included in the calibrated error: 0.48% at tt, -0.96% at ss_cold, +0.94% at ff_hot | calibrate, function_corners |
 | Residual offset after auto-zero (60 nA) | ±0.2% | 102.6 to 142.1 nA without mismatch, up to 201 nA in the samples: ±0.34 to 0.47%, 0.67% at worst | calibrate, copier_residual and copier_residual_corners (missed) |
 | Noise frozen by the copier (60 nA, 3 sigma) | ±0.6% | 108.6 to 188.4 nA rms over the corners and samples: ±1.1 to 1.9% at 3 sigma | aznoise, .noise estimate at the copier's gate, codes 0, 16 and 31 (frozen_noise, missed) |
-| Noise integrated on Ctot during the ramp (3 sigma) | ±0.3% | not estimated separately | |
+| Noise integrated on Ctot during the ramp (3 sigma) | ±0.3% | 41 nA rms a trial from 132.7 pA/rtHz at vx over the 5.2 us ramp: ±0.45% at 3 sigma at tt | model bench, in_vx_pa from .noise in the done state (sign-off of 6049452), drawn in the model's yield |
 | Ramp current, mismatch | ±0.6% | 0.078 to 0.090% sigma, ±0.27% at 3 sigma | ramp, ramp_mismatch |
 | Ramp current over the corners, t from 0.6 to 0.94 V | ±0.3% | -0.08% to +0.06% | ramp, ramp_corner_error |
 | Comparator offset and kickback (3 sigma) | ±0.4% | 0.31 to 0.37 mV sigma at 0.94 V: ±0.33% at 3 sigma on the 0.34 V swing | comp, comp_offset |

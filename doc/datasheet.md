@@ -1,0 +1,128 @@
+# Tokap datasheet
+
+Tokap is the large capacitor of a type-II PLL loop filter, made small. It presents 420 pF at the filter node from a 15 pF cap_mim_m3_1 base capacitor, multiplied by 28 through a current-mode multiplier with exponential current scaling, and it trims itself to 420 pF at power-up with a successive-approximation search against a 30 uA ramp. The filter around it is the usual one: the multiplied capacitor C1 in series with a 4 kOhm res_high_po R, both shunted by a 40 pF MIM C2, so that the zero lies near 95 kHz and the pole near 1.09 MHz. You use it in place of a plain 420 pF MIM array, which would take about 0.21 mm2 of the lane's floor plan.
+
+The circuit is SKY130 (sky130A) with 1.8 V devices only, for 1.71 to 1.89 V and -40 to 95 C.
+
+## How it works
+
+The base capacitor C sits between the filter node t and the sense node a. A degenerated nfet_01v8 pair in unity-gain feedback holds a at vcm and returns the current of C through its sense output vo. Three cascaded, cascoded mirror stages of ratio 3 copy that current 27 times into vx, which is joined to t once calibration is done, so the node sees C (1 + 27) = 28 C. A 5-bit binary trim array in parallel with the last stage sets its ratio to 3 (0.78 + 0.44 code / 31), which spans about ±20% around the middle code. The chain's DC offset current is cancelled during calibration by a current copier (tokap_az) and afterwards by a 5-bit sign-and-magnitude current DAC (tokap_odac) whose code is found at the end of calibration.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| vddc | supply | calibration blocks and kit cells; join it to vdd in the chip |
+| iref | in | reference current, 10 uA into the pin |
+| clk | in | 10 MHz clock |
+| rst_n | in | logic reset, active low |
+| en | in | high calibrates once and holds the code; low powers the IP down and isolates the filter |
+| vrst | in | reset level of t during calibration, 0.60 V |
+| vthr | in | comparator threshold, 0.937 V at every corner |
+| cp | inout | charge-pump pin, joined to vctrl once done |
+| vctrl | inout | filter node, to the VCO |
+| done | out | calibration finished, the code is final |
+| trim[4:0] | out | the code found, for readback |
+
+## Calibration
+
+Raise en after the supply, iref and the clock are up, with rst_n released. The filter is isolated from cp while the search runs. Each of the five trials resets t to vrst, lets the copier take up the chain's offset, ramps t with 30 uA for 52 clock cycles and judges t against vthr two cycles after the ramp is steered away, so that neither R nor the multiplier's series resistance is in the judgement. If t ends above vthr the capacitance is still too small and the trial's bit is kept. After the fifth trial a search of six decisions sets tokap_odac, and done rises.
+
+| Step of a trial | Cycles | t | Ramp | Copier |
+|---|---|---|---|---|
+| Hold | 3 | held at vrst | dump | vx joined |
+| Settle | 5 | held | dump | vx joined |
+| Auto-zero | 8 | held | dump | vx open, tracking |
+| Reconnect | 1 | held | dump | holds, vx joined |
+| Ramp | 52 | free | into t | holds |
+| Stop | 2 | free | dump | holds |
+| Strobe | 1 | judged | dump | holds |
+
+The whole search takes 2 synchroniser cycles, 8 start cycles, five trials of 72 cycles and 18 offset-search cycles, 38.9 us from en. en is a level: a low level clears the logic at once, powers the blocks down and opens cp from vctrl, and its release is synchronised, so any pulse starts the search again. Once done, the ramp, the copier and both comparators draw no static current, tokap_odac keeps its code, cp is joined to vctrl and the logic's clock is stopped by the kit's clock-gate cell. The code holds until en falls or the supply is removed. The threshold is vthr = vrst + Iramp T / Ctot - LSB/2 = 0.937 V, where Ctot = Ceq + C2 is what the ramp charges.
+
+![Calibration at the typical corner](datasheet_calibration.png)
+
+The plot shows the typical corner's run of the calibrate bench in the clean-clone sign-off of 6049452 (extracted core, every other block on its schematic): the five ramps from vrst, each steered away before t is judged, and done at 38.9 us after en. The search ends on code 11, 422.0 pF at 10 kHz.
+
+## Electrical characteristics
+
+Every figure below comes from the clean-clone run of `bash .ci/run` on revision 6049452 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout).
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Corner: process, supply, temperature, passives | | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C, high | ff, 1.89 V, 95 C, low | |
+| Ceq error at 10 kHz after calibration, nominal | 4% | 0.48% | 0.96% | 0.94% | calibrate, whole circuit |
+| Ceq error at 10 kHz after calibration, worst of 10 samples | 4% (stretch 2%) | 1.40% | 2.48% (2 over 2%) | 2.41% (1 over 2%) | calibrate, whole circuit |
+| Ceq error before trim, middle code, over the samples | printed | +5.6 to +7.6% | +15.9 to +20.0% | -5.3 to -3.2% | calibrate |
+| Calibration time from en to done | 40 us | 38.90 us | 38.90 us | 38.90 us | calibrate |
+| Quiescent current once done | 250 uA at tt | 158.9 uA | | | calibrate |
+| Current of the calibration blocks once done | 1 uA | 0.09 uA | 0.08 uA | 0.26 uA | calibrate |
+| Noise density at vctrl, 1 MHz | 80 nV/rtHz (stretch 50) | 41.8 to 44.1 | 30.9 to 32.5 | 55.4 to 58.5 (stretch missed) | noise, .noise estimate |
+| Integrated noise at vctrl, 100 kHz to 10 MHz | 300 uV | 83.1 to 88.4 uV | 68.5 to 72.1 uV | 105.3 to 114.6 uV | noise, .noise estimate |
+| Parallel resistance at 100 Hz, least | 1.5 MOhm min | 2.84 MOhm | 1.54 MOhm | 3.19 MOhm | impedance |
+| Series resistance at 1 MHz, greatest | 1 kOhm | 752.5 Ohm | 623.2 Ohm | 901.2 Ohm | impedance |
+| Phase margin through the scaled output, codes 0 and 31 | 50 deg min | 59.5 deg | 63.5 deg | 54.1 deg | stability |
+| Phase margin at the sense output | 50 deg min | 97.9 deg | 98.0 deg | 97.9 deg | stability |
+| Model against transistors, Ceq at 10 kHz | 3% | 0.03 to 0.23% | 0.05 to 0.06% | 0.02 to 0.41% | model bench |
+| Trimmed yield over 1,000 draws | 99% (stretch) | 100% | 98.9% | 100% | model |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
+| Routing and DRC violations of the logic | 0 | 0 | | | stock OpenROAD flow |
+| Setup and hold slack of the logic, slow corner (ss, 1.60 V, 100 C) | 0 ns min | 48.50 ns, 0.630 ns | | | stock OpenROAD flow, 5% derate |
+| Setup and hold slack of the logic, fast corner (ff, 1.95 V, -40 C) | 0 ns min | 49.46 ns, 0.159 ns | | | stock OpenROAD flow, 5% derate |
+
+The calibrated figures do not contain the noise that the copier freezes at each auto-zero, because ngspice's devices are silent in a transient. That noise is 109 to 188 nA rms (aznoise, .noise estimate), and the model's draws below do carry it.
+
+## Trimmed yield
+
+The trimmed yield comes from the model, not from transistors. The model bench takes the model's parameters from block simulations at each corner in the same sign-off, runs the five trials of the search on the model's trim map for 1,000 seeded parts, and draws for each part its factor and capacitor mismatch, its ramp current mismatch, its comparator offset, and a fresh frozen-noise current and ramp noise in every trial, with the sigmas of model/mismatch.toml (mismatch runs of the offset, ramp, comp and aznoise benches). The copier's residual is applied at the worst corner's 142.1 nA against the ramp at every corner.
+
+| Model figure (1,000 draws) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Parts within 4% after calibration | 100% | 98.9% | 100% |
+| Trimmed error, 99.73rd percentile of its magnitude | 2.91% | 4.33% | 2.70% |
+| Error before trim at the middle code | +3.9 to +9.3% | +13.3 to +23.0% | -6.7 to -2.4% |
+| Frozen noise used, rms a trial | 178.8 nA | 186.1 nA | 174.6 nA |
+| Across the MIM corner's spread (sigma 4%), 99.73rd percentile, without and with the C2 table | 2.95% and 2.83% | 3.57% and 3.14% | 2.95% and 2.91% |
+| Offset left at t once done, 99.73rd percentile | 0.19 uA | 1.24 uA | 0.21 uA |
+| Parts within 0.5 uA once done | 100% | 99.5% | 100% |
+
+At ss_cold the errors sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 11 of 1,000 parts. The C2 table, which would move the code found by one code at the ends of the map, lowers the error across the MIM spread by 0.04 to 0.43 points in the model. The logic does not apply it, because no transistor run has confirmed it. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
+
+![Trimmed error over the model's draws](datasheet_trimmed_error.png)
+
+## Impedance and noise
+
+Ceq at 10 kHz, with t at 0.8 V, on the extracted core in the model bench's impedance fixture:
+
+| Code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | 349.4 pF | 387.7 pF | 312.2 pF |
+| 16 | 446.7 pF | 495.7 pF | 399.1 pF |
+| 31 | 539.7 pF | 597.0 pF | 483.6 pF |
+
+Calibration picks the code that brings Ceq to 420 pF at its own corner and temperature: 11 at tt, 4 at ss_cold and 20 at ff_hot in the nominal runs. The code is not retrimmed when the temperature moves afterwards. Below about 100 Hz the output conductance takes over (Rp of 1.5 MOhm or more), and above about 1 MHz the series resistance (under 1 kOhm) and then the chain's own poles, where C2 already dominates the filter. The model's series resistance, with the chain's lag taken as one pole from its phase at 1 MHz, reads 3 to 5% below the transistors' (859 against 900 Ohm at ff_hot, code 0). The impedance plot shows the multiplied capacitor alone at t, without R and C2, at t = 0.8 V. The figures are judged at t = 0.5, 0.8 and 1.1 V only, so keep the filter within that span.
+
+The noise plot shows the density at vctrl with calibration idle and the filter's DC level held at 0.8 V, at codes 0, 16 and 31. At 1 MHz the fast and hot corner is the noisiest, at 58.5 nV/rtHz, above the 50 nV/rtHz stretch goal.
+
+![Impedance at t at codes 0, 16 and 31](datasheet_impedance.png)
+
+![Noise density at vctrl with calibration idle](datasheet_noise.png)
+
+## Area
+
+The drawn core, tokap_cmul with its 15 pF base capacitor and the 10 pF Cc, takes 537.8 x 136.5 um, 0.073 mm2, against about 0.21 mm2 for a plain 420 pF MIM at about 2 fF/um2. C2 (40 pF) is needed by both. tokap_trim, tokap_az, tokap_odac, tokap_bias, tokap_ramp, both comparators and the logic (277 standard cells in 3,057 um2 after the stock flow) are not drawn yet. The plan's floor plan puts the core under 0.02 mm2, with the transistors under the capacitors, and that is not reached yet.
+
+![tokap_cmul layout](tokap_cmul_layout.png)
+
+## Integration
+
+Feed iref from the PLL's bias generator and vrst and vthr from a resistive divider or a reference buffer that holds them within a millivolt while the comparator strobes. The threshold is one value at every corner. The clock can be the PLL's reference divided to 10 MHz. Keep en low until the supply, iref and the clock are stable, and expect done 38.9 us after en rises. Until then the VCO sees the filter isolated from the charge pump, so start the PLL's frequency acquisition after done. A new calibration, for example after a large temperature step, is a low pulse on en.
+
+The charge pump must supply the DC current that is left at t once done, up to 0.5 uA by the design's own budget (see the open items below), as a static phase offset. The impedance holds its figures for t from 0.5 to 1.1 V, where they are judged; keep the VCO's control range inside that span.
+
+The multiplier's sense node a and the mirror gates are high-impedance nodes: route no clock or fast digital line over tokap_cmul.
+
+## Open items
+
+The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (102.6 to 142.1 nA against 60 nA), the noise frozen by the copier (108.6 to 188.4 nA against 60 nA), and the DC current into t once done (0.68 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.
