@@ -6,7 +6,8 @@ Tokap noise frozen by the copier
 vdd vdd 0 {vdd}
 iref vdd iref dc 10u
 
-* hold the auto-zero state: enabled, cal and az high, t held at vrst, a free
+* hold the auto-zero state: enabled, cal and az high, t held at vrst, a free,
+* and cp isolated from vctrl, as the logic keeps it from en until done
 ven enin 0 {vdd}
 ren enin en 100
 vhold holdin 0 0
@@ -19,7 +20,7 @@ vsteer steerin 0 0
 rsteer steerin steer 100
 vstrobe strobein 0 0
 rstrobe strobein strobe 100
-viso isoin 0 0
+viso isoin 0 {vdd}
 riso isoin iso 100
 vrstc rstin 0 {vdd}
 rrstc rstin rst 100

@@ -14,9 +14,11 @@ from model import calibration, core  # noqa: E402
 from model.impedance import SweepError, ceq_10khz_pf, read_sweep, rs_1mhz_ohm  # noqa: E402
 from model.parameters import load_parameters, write_parameters  # noqa: E402
 
-DECKS = ROOT / "benches" / "model"
+BENCHES = ROOT / "benches"
+DECKS = BENCHES / "model"
 MISMATCH = ROOT / "model" / "mismatch.toml"
 FIXTURE_CODES = (0, 16, 31)
+LEVEL_MV = 800
 END_CODES = (0, 31)
 DRAWS = 1000
 SIMULATION_MINUTES = 5
@@ -36,11 +38,24 @@ def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def simulate(name, folder):
-    deck = DECKS / f"{name}.sp"
+def bench_deck(name, folder):
+    # Run a row's own deck, with the header and the netlist of this run in front of
+    # its body as signoff puts them, so that the model meets the very fixture of the rows.
+    source = BENCHES / f"{name}.sp"
+    if not source.is_file():
+        raise BenchError(f"{source}: deck not found")
+    title, _, body = source.read_text().partition("\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
+                    f".include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+    return deck
+
+
+def simulate(name, folder, deck=None):
+    deck = deck or DECKS / f"{name}.sp"
     if not deck.is_file():
         raise BenchError(f"{deck}: deck not found")
-    progress(f"simulating {deck.relative_to(ROOT)}")
+    progress(f"simulating {deck.relative_to(ROOT) if deck.is_relative_to(ROOT) else deck}")
     try:
         run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                              timeout=SIMULATION_MINUTES * 60)
@@ -113,14 +128,15 @@ def block_parameters(corner, folder):
     source = dict(zip((0, 1, 31), need(odac, "odac", ("it_s1_m0_ua", "it_s1_m1_ua", "it_s1_m31_ua"))))
     sink = dict(zip((0, 1, 31), need(odac, "odac", ("it_s0_m0_ua", "it_s0_m1_ua", "it_s0_m31_ua"))))
 
-    # Take the frozen noise, with the copier checked to be in its loop
-    frozen = simulate("frozen", folder)
+    # Take the frozen noise from the aznoise bench's deck, with the copier checked
+    # to be in its loop, at every code that it runs
+    frozen = simulate("aznoise", folder, bench_deck("aznoise", folder))
     frozen_na = []
-    for code in END_CODES:
-        vx_az_v, noise_na = need(frozen, "frozen", ("vx_az_v", "frozen_noise_na"), code)
+    for code in FIXTURE_CODES:
+        vx_az_v, noise_na = need(frozen, "aznoise", ("vx_az_v", "az_noise_na"), code)
         low, high = VX_AZ_RANGE_V
         if not low <= vx_az_v <= high:
-            raise BenchError(f"frozen.sp: vx sits at {vx_az_v:.3f} V at code {code} while the copier "
+            raise BenchError(f"aznoise.sp: vx sits at {vx_az_v:.3f} V at code {code} while the copier "
                              f"tracks, outside {low} to {high} V, so the copier is not in its loop")
         frozen_na.append(noise_na)
 
@@ -152,13 +168,14 @@ def block_parameters(corner, folder):
 
 
 def transistor_figures(folder):
-    figures = simulate("fixture", folder)
+    # The impedance bench's deck, at the filter's middle level of t
+    figures = simulate("impedance", folder, bench_deck("impedance", folder))
     found = {}
     for code in FIXTURE_CODES:
         if code not in figures:
-            raise BenchError(f"fixture.sp printed no sweep for code {code}")
+            raise BenchError(f"impedance.sp printed no sweep for code {code}")
         try:
-            sweep = read_sweep(folder / f"fixture_code{code}.txt")
+            sweep = read_sweep(folder / f"impedance_code{code}_t{LEVEL_MV}.txt")
             found[code] = {"ceq_tr_pf": ceq_10khz_pf(sweep), "rs_tr_1mhz_ohm": rs_1mhz_ohm(sweep)}
         except SweepError as error:
             raise BenchError(str(error)) from error
@@ -198,7 +215,7 @@ def main():
             print(f"{key} = {value:.6g}")
 
     # Compare the trim map with the whole fixture on transistors
-    progress("simulating the impedance fixture at codes 0, 16 and 31")
+    progress("simulating the impedance bench's fixture at codes 0, 16 and 31")
     ceq_map = core.trim_map(params)
     transistors = transistor_figures(folder)
     for code in FIXTURE_CODES:

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-CODES = 32
+from model.core import CODES
+
 BITS = 5
 MIDDLE_CODE = 16
 TARGET_PF = 420.0

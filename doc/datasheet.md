@@ -93,7 +93,7 @@ At ss_cold the errors sit near -2.2% on average, from C2 at the high cap corner,
 
 ## Impedance and noise
 
-Ceq at 10 kHz, with t at 0.8 V, on the extracted core in the model bench's impedance fixture:
+Ceq at 10 kHz, with t at 0.8 V, on the extracted core, from the impedance bench's deck as the model bench runs it:
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
