@@ -137,7 +137,7 @@ The project's own rows hold the block budgets of the architecture:
 | follower_offset (sigma) | 4 mV | 1.70 mV | met |
 | factor_spread (sigma/mean) | 2% | 1.30% | met |
 | copier_phase_margin | 50 deg min | 88.3 deg | met |
-| frozen_noise, .noise estimate | 60 nA | 108.6 to 188.4 nA | missed |
+| frozen_noise, .noise estimate (cd4befc, signoff sim at tt) | 60 nA | 108.6 to 188.5 nA | missed |
 | copier_drain_level, vx while the copier tracks | 0.6 to 0.94 V | 0.73 to 0.81 V | met |
 | ramp_corner_error | 0.3% | 0.08% | met |
 | ramp_mismatch (sigma) | 0.2% | 0.090% | met |

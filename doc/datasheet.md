@@ -47,7 +47,7 @@ The plot shows the typical corner's run of the calibrate bench in the clean-clon
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone run of `bash .ci/run` on revision 6049452 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout).
+Every figure below comes from the clean-clone run of `bash .ci/run` on revision 6049452 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. The frozen noise is the exception: its figures come from cd4befc, which holds cp isolated in the aznoise deck as calibration does and feeds the model from that deck, through `signoff sim signoff/tokap.toml aznoise --corner tt` (10 samples) and `signoff sim signoff/tokap.toml model` at each corner; every other model figure of those runs equals 6049452's. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout).
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The trimmed yield comes from the model, not from transistors. The model bench ta
 | Parts within 4% after calibration | 100% | 98.9% | 100% |
 | Trimmed error, 99.73rd percentile of its magnitude | 2.91% | 4.33% | 2.70% |
 | Error before trim at the middle code | +3.9 to +9.3% | +13.3 to +23.0% | -6.7 to -2.4% |
-| Frozen noise used, rms a trial | 178.8 nA | 186.1 nA | 174.6 nA |
+| Frozen noise used, rms a trial (cd4befc) | 179.4 nA | 186.7 nA | 175.2 nA |
 | Across the MIM corner's spread (sigma 4%), 99.73rd percentile, without and with the C2 table | 2.95% and 2.83% | 3.57% and 3.14% | 2.95% and 2.91% |
 | Offset left at t once done, 99.73rd percentile | 0.19 uA | 1.24 uA | 0.21 uA |
 | Parts within 0.5 uA once done | 100% | 99.5% | 100% |
@@ -125,4 +125,4 @@ The multiplier's sense node a and the mirror gates are high-impedance nodes: rou
 
 ## Open items
 
-The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (102.6 to 142.1 nA against 60 nA), the noise frozen by the copier (108.6 to 188.4 nA against 60 nA), and the DC current into t once done (0.68 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.
+The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (102.6 to 142.1 nA against 60 nA), the noise frozen by the copier (108.6 to 188.5 nA against 60 nA, cd4befc), and the DC current into t once done (0.68 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.
