@@ -1,22 +1,20 @@
 # Model bench
 
-import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.runner import BENCHES, BenchError, by_code, compose, figures, run  # noqa: E402
 from model import calibration, core  # noqa: E402
 from model.impedance import SweepError, ceq_10khz_pf, read_sweep, rs_1mhz_ohm  # noqa: E402
 from model.parameters import load_parameters, write_parameters  # noqa: E402
 
-BENCHES = ROOT / "benches"
 DECKS = BENCHES / "model"
 MISMATCH = ROOT / "model" / "mismatch.toml"
+LOGIC = ROOT / "rtl" / "tokap_cal.sv"
 FIXTURE_CODES = (0, 16, 31)
 LEVEL_MV = 800
 END_CODES = (0, 31)
@@ -26,29 +24,14 @@ SIMULATION_MINUTES = 5
 # copier drain level while it tracks, outside which its gm and noise mean nothing
 VX_AZ_RANGE_V = (0.6, 0.94)
 
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
-FAILURE = re.compile(r"\berror\b|abort|singular|timestep too small|no such|failed|cannot|can't", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
 
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
 def bench_deck(name, folder):
-    # Run a row's own deck, with the header and the netlist of this run in front of
-    # its body as signoff puts them, so that the model meets the very fixture of the rows.
-    source = BENCHES / f"{name}.sp"
-    if not source.is_file():
-        raise BenchError(f"{source}: deck not found")
-    title, _, body = source.read_text().partition("\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-                    f".include {os.environ['SIGNOFF_NETLIST']}\n{body}")
-    return deck
+    # Run a row's own deck, so that the model meets the very fixture of the rows
+    return compose(BENCHES / f"{name}.sp", folder)
 
 
 def simulate(name, folder, deck=None):
@@ -56,43 +39,7 @@ def simulate(name, folder, deck=None):
     if not deck.is_file():
         raise BenchError(f"{deck}: deck not found")
     progress(f"simulating {deck.relative_to(ROOT) if deck.is_relative_to(ROOT) else deck}")
-    try:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                             timeout=SIMULATION_MINUTES * 60)
-    except FileNotFoundError as error:
-        raise BenchError(f"ngspice not found ({error})") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{deck.name}: ngspice ran past {SIMULATION_MINUTES} minutes") from error
-    log = folder / f"{name}.log"
-    log.write_text(run.stdout + run.stderr)
-
-    # Reject the run on any error line, because ngspice carries on after a failed analysis
-    if run.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exited with {run.returncode}, see {log}")
-    for line in (run.stdout + run.stderr).splitlines():
-        if FAILURE.search(line):
-            raise BenchError(f"{deck.name}: {line.strip()} (see {log})")
-
-    # Collect the figures, each under the code printed above it
-    figures = {}
-    code = None
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        key, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{deck.name}: {key} = {text} is not a number (see {log})") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{deck.name}: {key} = {text} is not finite (see {log})")
-        if key == "code":
-            code = int(value)
-            figures.setdefault(code, {})
-        else:
-            figures.setdefault(code, {})[key] = value
-    return figures
+    return by_code(figures(run(deck, folder, SIMULATION_MINUTES), deck.name))
 
 
 def need(figures, deck, names, code=None):
@@ -232,19 +179,23 @@ def main():
         if code == noise_code:
             print(f"vn_1mhz_nv = {core.vctrl_noise_nv(params, code, 1e6):.6g}")
 
-    # Calibrate the model's parts
+    # Calibrate the model's parts, with and without the logic's C2 table
     progress(f"calibrating {DRAWS} draws in the model")
     mismatch = calibration.load_mismatch(MISMATCH, corner)
     inputs = calibration.CalibrationInputs.from_parameters(params, ceq_map)
-    result = calibration.run_draws(inputs, mismatch, draws=DRAWS, seed=calibration.DEFAULT_SEED)
+    table = calibration.read_logic_table(LOGIC)
+    result = calibration.run_draws(inputs, mismatch, draws=DRAWS, seed=calibration.DEFAULT_SEED,
+                                   table=table)
     draws_path = calibration.write_draws(result, folder / "model_draws.csv")
     progress(f"wrote {draws_path}")
     print(f"The yield, trim error and offset figures below come from the model's {DRAWS} draws "
-          f"at {corner}, not from transistors.")
+          f"at {corner}, not from transistors. They keep the code that tokap_cal's C2 table makes "
+          f"of the code found; those named _without_c2_ keep the code found, over the same draws.")
     for name, value in calibration.yield_figures(result).items():
         print(f"{name} = {value:.6g}")
-    print("C2 correction table, judged by the model only, codes 0 to 31: "
-          + calibration.format_table(result.table))
+    print("C2 table in tokap_cal, codes 0 to 31: " + calibration.format_table(table))
+    print(f"C2 table of the {corner} map alone:     "
+          + calibration.format_table(calibration.correction_table(inputs)))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -280,30 +281,141 @@ def calibrate(rng, inputs, mismatch, draws, mim_scale=None, table=None):
     untrimmed = error_pct(maps_pf[:, MIDDLE_CODE])
     if table is None:
         return code, trimmed, untrimmed
-    corrected_code = np.clip(code + np.asarray(table)[code], 0, CODES - 1)
-    return code, trimmed, untrimmed, error_pct(maps_pf[rows, corrected_code])
+    return code, trimmed, untrimmed, error_pct(maps_pf[rows, apply_table(code, table)])
 
 
 # C2 correction
+
+SHIFTS = (-1, 0, 1)
+
+
+class TableError(ValueError):
+    pass
+
 
 def mim_corner(inputs):
     return inputs.c2_pf / C2_NOMINAL_PF - 1.0
 
 
-def correction_table(inputs):
+def shift_errors_pf(inputs):
     # Take the corner's own MIM out of the map, then find for each code the MIM corner
     # that puts Ctot on target there, within the kit's extremes.
     nominal = np.asarray(inputs.ceq_map_pf) / (1.0 + mim_corner(inputs))
     ctot_target_pf = TARGET_PF + C2_NOMINAL_PF
     mim = np.clip(ctot_target_pf / (nominal + C2_NOMINAL_PF) - 1.0, -MIM_EXTREME, MIM_EXTREME)
 
-    # move by the one code that lands nearest 420 pF at that corner
-    table = []
+    # distance from 420 pF of each shifted code at that MIM corner
+    errors = np.full((CODES, len(SHIFTS)), np.inf)
     for code in range(CODES):
-        choices = [shift for shift in (-1, 0, 1) if 0 <= code + shift < CODES]
-        errors = [abs((1.0 + mim[code]) * nominal[code + shift] - TARGET_PF) for shift in choices]
-        table.append(choices[int(np.argmin(errors))])
-    return table
+        for column, shift in enumerate(SHIFTS):
+            if 0 <= code + shift < CODES:
+                errors[code, column] = abs((1.0 + mim[code]) * nominal[code + shift] - TARGET_PF)
+    return errors
+
+
+def correction_table(inputs):
+    # move by the one code that lands nearest 420 pF at that corner
+    errors = shift_errors_pf(inputs)
+    return [SHIFTS[column] for column in np.argmin(errors, axis=1)]
+
+
+def common_table(corners, rule="mean"):
+    # The logic cannot tell the corner, so each code takes the shift whose mean (or
+    # worst) distance from 420 pF over the corners' maps is least.
+    if not corners:
+        raise ValueError("no corners to derive the table from")
+    errors = np.array([shift_errors_pf(inputs) for inputs in corners])
+    if rule == "mean":
+        score = np.mean(errors, axis=0)
+    elif rule == "worst":
+        score = np.max(errors, axis=0)
+    else:
+        raise ValueError(f"rule must be mean or worst, not {rule!r}")
+    return [SHIFTS[column] for column in np.argmin(score, axis=1)]
+
+
+def apply_table(code, table):
+    code = np.asarray(code, dtype=int)
+    return np.clip(code + np.asarray(table, dtype=int)[code], 0, CODES - 1)
+
+
+def check_table(table, source="table"):
+    table = list(table)
+    if len(table) != CODES:
+        raise TableError(f"{source}: {len(table)} shifts, not {CODES}")
+    for code, shift in enumerate(table):
+        if isinstance(shift, bool) or shift not in SHIFTS or not isinstance(shift, int):
+            raise TableError(f"{source}: shift {shift!r} at code {code} is not -1, 0 or +1")
+    return tuple(table)
+
+
+# Between these two lines tokap_cal holds the table as two edges, and its testbench
+# as one case item a code.
+TABLE_BEGIN = "// begin C2 table"
+TABLE_END = "// end C2 table"
+TABLE_ITEM = re.compile(r"^\s*5'd(\d+)\s*:\s*kept\s*=\s*5'd(\d+)\s*;")
+TABLE_EDGE = re.compile(r"^\s*localparam\s+int\s+(C2_RAISE_LAST|C2_LOWER_FIRST)\s*=\s*(-?\d+)\s*;")
+
+
+def edges_table(raise_last, lower_first):
+    return tuple(1 if code <= raise_last else -1 if code >= lower_first else 0
+                 for code in range(CODES))
+
+
+def table_edges(table):
+    # The logic adds one up to one edge and takes one off from the other, so the
+    # table must run from +1 through 0 to -1 and leave codes 0 and 31 in range.
+    table = check_table(table)
+    raise_last = table.count(1) - 1
+    lower_first = CODES - table.count(-1)
+    if edges_table(raise_last, lower_first) != table:
+        raise TableError(f"table {format_table(table)} does not run from +1 through 0 to -1")
+    if raise_last >= CODES - 1 or lower_first < 1:
+        raise TableError(f"table {format_table(table)} moves a code out of 0 to {CODES - 1}")
+    return raise_last, lower_first
+
+
+def read_logic_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: logic source not found")
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == TABLE_BEGIN]
+    ends = [index for index, line in enumerate(lines) if line.strip() == TABLE_END]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise TableError(f"{path}: no single C2 table between '{TABLE_BEGIN}' and '{TABLE_END}'")
+
+    # read the case items or the two edges, each once
+    kept, edges = {}, {}
+    for line in lines[starts[0] + 1:ends[0]]:
+        item, edge = TABLE_ITEM.match(line), TABLE_EDGE.match(line)
+        if item:
+            code = int(item.group(1))
+            if code in kept:
+                raise TableError(f"{path}: code {code} appears twice in the C2 table")
+            kept[code] = int(item.group(2))
+        elif edge:
+            if edge.group(1) in edges:
+                raise TableError(f"{path}: {edge.group(1)} appears twice in the C2 table")
+            edges[edge.group(1)] = int(edge.group(2))
+    if kept and edges:
+        raise TableError(f"{path}: C2 table holds both case items and edges")
+
+    if edges:
+        missing = [name for name in ("C2_RAISE_LAST", "C2_LOWER_FIRST") if name not in edges]
+        if missing:
+            raise TableError(f"{path}: C2 table lacks {missing[0]}")
+        table = edges_table(edges["C2_RAISE_LAST"], edges["C2_LOWER_FIRST"])
+        table_edges(table)
+        if table.count(1) - 1 != edges["C2_RAISE_LAST"] \
+                or CODES - table.count(-1) != edges["C2_LOWER_FIRST"]:
+            raise TableError(f"{path}: C2 table edges {edges} overlap or leave 0 to {CODES - 1}")
+        return table
+
+    missing = [code for code in range(CODES) if code not in kept]
+    if missing:
+        raise TableError(f"{path}: C2 table lacks code {missing[0]}")
+    return check_table([kept[code] - code for code in range(CODES)], str(path))
 
 
 def format_table(table):
@@ -320,48 +432,60 @@ class DrawResult:
     trimmed_pct: np.ndarray
     untrimmed_pct: np.ndarray
     table: tuple
+    corrected_pct: np.ndarray
     spread_trimmed_pct: np.ndarray
     spread_corrected_pct: np.ndarray
     offset_done_ua: np.ndarray
 
 
-def run_draws(inputs, mismatch, draws=1000, seed=DEFAULT_SEED):
+def run_draws(inputs, mismatch, draws=1000, seed=DEFAULT_SEED, table=None):
+    # Judge the given C2 table, or the corner's own without one. The table draws no
+    # numbers, so both errors come from the very same parts.
     if draws < 1:
         raise ValueError(f"draws must be positive, not {draws}")
+    table = check_table(correction_table(inputs) if table is None else table)
     corner_stream, spread_stream, mim_stream, offset_stream = np.random.SeedSequence(seed).spawn(4)
 
-    # parts at the corner
-    code, trimmed, untrimmed = calibrate(np.random.default_rng(corner_stream), inputs,
-                                         mismatch, draws)
+    # parts at the corner, with and without the table
+    code, trimmed, untrimmed, corrected = calibrate(np.random.default_rng(corner_stream), inputs,
+                                                    mismatch, draws, table=table)
 
     # parts across the MIM corner's spread, with and without the table
-    table = correction_table(inputs)
     mim = MIM_CORNER_SIGMA * np.random.default_rng(mim_stream).standard_normal(draws)
     mim_scale = (1.0 + mim) / (1.0 + mim_corner(inputs))
-    _, spread, _, corrected = calibrate(np.random.default_rng(spread_stream), inputs, mismatch,
-                                        draws, mim_scale=mim_scale, table=table)
+    _, spread, _, spread_corrected = calibrate(np.random.default_rng(spread_stream), inputs,
+                                               mismatch, draws, mim_scale=mim_scale, table=table)
 
     # each part's chain offset, corrected at the nearest DAC code
     offset_ua = inputs.chain_offset_ua + mismatch.chain_offset_ua \
         * np.random.default_rng(offset_stream).standard_normal(draws)
     offset_done = offset_done_ua(offset_ua, inputs)
 
-    return DrawResult(inputs.corner, seed, code, trimmed, untrimmed, tuple(table),
-                      spread, corrected, offset_done)
+    return DrawResult(inputs.corner, seed, code, trimmed, untrimmed, table, corrected,
+                      spread, spread_corrected, offset_done)
+
+
+def percentile_pct(values):
+    return float(np.percentile(np.abs(values), PERCENTILE))
 
 
 def yield_figures(result):
-    magnitude = np.abs(result.trimmed_pct)
+    # The plain names keep the code that the logic keeps, after its C2 table
     return {
-        "yield_pct": float(np.mean(magnitude <= LIMIT_PCT) * 100.0),
-        "trim_err_3sigma_pct": float(np.percentile(magnitude, PERCENTILE)),
-        "trim_err_worst_pct": worst(result.trimmed_pct),
+        "yield_pct": float(np.mean(np.abs(result.corrected_pct) <= LIMIT_PCT) * 100.0),
+        "yield_without_c2_pct": float(np.mean(np.abs(result.trimmed_pct) <= LIMIT_PCT) * 100.0),
+        "trim_err_3sigma_pct": percentile_pct(result.corrected_pct),
+        "trim_err_3sigma_without_c2_pct": percentile_pct(result.trimmed_pct),
+        "trim_err_worst_pct": worst(result.corrected_pct),
+        "trim_err_worst_without_c2_pct": worst(result.trimmed_pct),
+        "trim_err_mean_pct": float(np.mean(result.corrected_pct)),
+        "trim_err_mean_without_c2_pct": float(np.mean(result.trimmed_pct)),
+        "c2_moved_pct": float(np.mean(np.asarray(result.table)[result.code] != 0) * 100.0),
         "untrim_min_pct": float(np.min(result.untrimmed_pct)),
         "untrim_max_pct": float(np.max(result.untrimmed_pct)),
-        "err_9973_pct": float(np.percentile(np.abs(result.spread_trimmed_pct), PERCENTILE)),
-        "err_9973_corrected_pct": float(np.percentile(np.abs(result.spread_corrected_pct),
-                                                      PERCENTILE)),
-        "offset_done_3sigma_ua": float(np.percentile(np.abs(result.offset_done_ua), PERCENTILE)),
+        "err_9973_pct": percentile_pct(result.spread_corrected_pct),
+        "err_9973_without_c2_pct": percentile_pct(result.spread_trimmed_pct),
+        "offset_done_3sigma_ua": percentile_pct(result.offset_done_ua),
         "offset_done_yield_pct": float(np.mean(np.abs(result.offset_done_ua)
                                                <= OFFSET_DONE_LIMIT_UA) * 100.0),
     }
@@ -372,8 +496,12 @@ def write_draws(result, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["draw", "code", "trimmed_err_pct", "untrimmed_err_pct", "offset_done_ua"])
-        for index, (code, trimmed, untrimmed, offset) in enumerate(
-                zip(result.code, result.trimmed_pct, result.untrimmed_pct, result.offset_done_ua)):
-            writer.writerow([index, int(code), f"{trimmed:.4f}", f"{untrimmed:.4f}", f"{offset:.4f}"])
+        writer.writerow(["draw", "code", "code_kept", "trimmed_err_pct", "trimmed_c2_err_pct",
+                         "untrimmed_err_pct", "offset_done_ua"])
+        kept = apply_table(result.code, result.table)
+        for index, row in enumerate(zip(result.code, kept, result.trimmed_pct, result.corrected_pct,
+                                        result.untrimmed_pct, result.offset_done_ua)):
+            code, code_kept, trimmed, corrected, untrimmed, offset = row
+            writer.writerow([index, int(code), int(code_kept), f"{trimmed:.4f}", f"{corrected:.4f}",
+                             f"{untrimmed:.4f}", f"{offset:.4f}"])
     return path

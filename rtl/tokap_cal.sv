@@ -113,7 +113,29 @@ module tokap_cal #(
         return COUNT_WIDTH'(cycles - 1);
     endfunction
 
+    // Correct C2 from the code found
+    // The search trims Ctot, so the MIM corner that C2 shares with C moves Ceq
+    // the other way, and the code found measures that corner. The code kept is
+    // the code found raised by one up to C2_RAISE_LAST and lowered by one from
+    // C2_LOWER_FIRST, the edges at which the model's trim maps at tt, ss_cold
+    // and ff_hot put the next code nearer 420 pF. The two lines below are
+    // written by rtl/tokap_cal_table.py (--runs with the model bench's runs),
+    // which also writes the testbench's copy, so rerun it instead of editing them.
+    // begin C2 table
+    localparam int C2_RAISE_LAST = 6;
+    localparam int C2_LOWER_FIRST = 18;
+    // end C2 table
+
+    function automatic logic [4:0] kept_code(input logic [4:0] found);
+        logic raise, lower;
+        raise = int'(found) <= C2_RAISE_LAST;
+        lower = int'(found) >= C2_LOWER_FIRST;
+        return found + {{4{lower}}, raise | lower};
+    endfunction
+
     // Advance the search
+    // The last strobe loads the kept code in the edge that decides bit 0, so the
+    // offset search runs at the kept code and the table adds no cycle.
     // vx stays open from t through the whole offset search, because charge
     // that vx gathered and then dumped into t would upset the core for longer
     // than a cycle. Each decision clears vx to vthr, lets the offset move it
@@ -163,6 +185,7 @@ module tokap_cal #(
                             trial_bit_next = trial_bit >> 1;
                             trim_next = trim_next | trial_bit_next;
                             if (trial_bit[0]) begin
+                                trim_next = kept_code(trim_next);
                                 step_next = CLEAR;
                                 ofs_bit_next = 6'b100000;
                                 ofs_next = 6'b000000;

@@ -69,6 +69,7 @@ module tokap_cal_tb;
     realtime release_time;
     realtime done_time;
     logic [22:0] unknown_seen = '0;
+    logic [31:0] found_seen = '0;
 
     tokap_cal dut (
         .clk(clk),
@@ -114,6 +115,52 @@ module tokap_cal_tb;
         for (int code = 31; code >= 0; code--)
             if (ceq_pf(code) < TARGET_PF) return code;
         return 0;
+    endfunction
+
+    // Look up the code kept
+    // The bench keeps its own copy of the C2 table, one item a code, which
+    // rtl/tokap_cal_table.py writes together with the logic's two edges. A hand
+    // edit of either one then fails here.
+    function automatic int kept_code(input int found);
+        logic [4:0] kept;
+        case (5'(found))
+            // begin C2 table
+            5'd0: kept = 5'd1;
+            5'd1: kept = 5'd2;
+            5'd2: kept = 5'd3;
+            5'd3: kept = 5'd4;
+            5'd4: kept = 5'd5;
+            5'd5: kept = 5'd6;
+            5'd6: kept = 5'd7;
+            5'd7: kept = 5'd7;
+            5'd8: kept = 5'd8;
+            5'd9: kept = 5'd9;
+            5'd10: kept = 5'd10;
+            5'd11: kept = 5'd11;
+            5'd12: kept = 5'd12;
+            5'd13: kept = 5'd13;
+            5'd14: kept = 5'd14;
+            5'd15: kept = 5'd15;
+            5'd16: kept = 5'd16;
+            5'd17: kept = 5'd17;
+            5'd18: kept = 5'd17;
+            5'd19: kept = 5'd18;
+            5'd20: kept = 5'd19;
+            5'd21: kept = 5'd20;
+            5'd22: kept = 5'd21;
+            5'd23: kept = 5'd22;
+            5'd24: kept = 5'd23;
+            5'd25: kept = 5'd24;
+            5'd26: kept = 5'd25;
+            5'd27: kept = 5'd26;
+            5'd28: kept = 5'd27;
+            5'd29: kept = 5'd28;
+            5'd30: kept = 5'd29;
+            5'd31: kept = 5'd30;
+            // end C2 table
+            default: kept = 5'(found);
+        endcase
+        return kept;
     endfunction
 
     // Model the offset correction
@@ -293,15 +340,18 @@ module tokap_cal_tb;
     // search is followed up to cycle stop_at, counted from the first edge that
     // sees the release, or to the end when stop_at is zero.
     task automatic follow_search(input string label, input int stop_at);
+        int found;
         int kept;
         int trial_code;
         int expected;
+        int expected_kept;
         logic [5:0] expected_ofs;
         logic [5:0] offset_code;
         logic [5:0] trial_ofs;
         logic rising;
 
         expected = best_code();
+        expected_kept = kept_code(expected);
         expected_ofs = best_offset_code();
         done_time = -1.0;
         cycle_number = 0;
@@ -314,16 +364,20 @@ module tokap_cal_tb;
                     flags(1, 1, 1, 1, 0, 0, 0, 0, 0, 1, 0));
         if (cycle_number == stop_cycle) return;
 
-        kept = 0;
+        found = 0;
         for (int bit_index = 4; bit_index >= 0; bit_index--) begin
-            trial_code = kept | (1 << bit_index);
+            trial_code = found | (1 << bit_index);
             for (int step = 0; step < TRIAL_STEPS; step++) begin
                 expect_step(label, $sformatf("bit %0d %s", bit_index, step_name(step)),
                             step_cycles(step), trial_code, 6'd0, step_flags(step));
                 if (cycle_number == stop_cycle) return;
             end
-            if (ceq_pf(trial_code) < TARGET_PF) kept = trial_code;
+            if (ceq_pf(trial_code) < TARGET_PF) found = trial_code;
         end
+
+        // Expect the kept code from the first offset decision on
+        kept = kept_code(found);
+        found_seen[found] = 1'b1;
 
         offset_code = 6'd0;
         rising = 1'b0;
@@ -345,11 +399,12 @@ module tokap_cal_tb;
 
         expect_step(label, "done", DONE_WATCH_CYCLES, kept, offset_code,
                     flags(0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1));
-        if (kept != expected)
+        if (found != expected)
             fail($sformatf("%s: search trace ends at %0d, largest code below target is %0d",
-                           label, kept, expected));
-        if (trim !== expected)
-            fail($sformatf("%s: final code %b, expected %0d", label, trim, expected));
+                           label, found, expected));
+        if (trim !== expected_kept)
+            fail($sformatf("%s: final code %b, expected %0d kept for %0d found", label, trim,
+                           expected_kept, expected));
         if (offset_code != expected_ofs)
             fail($sformatf("%s: offset trace ends at %b, best correction is %b", label,
                            offset_code, expected_ofs));
@@ -359,9 +414,9 @@ module tokap_cal_tb;
         else if (cycle_number != TOTAL_CYCLES + DONE_WATCH_CYCLES)
             fail($sformatf("%s: %0d cycles to done, expected %0d", label,
                            cycle_number - DONE_WATCH_CYCLES, TOTAL_CYCLES));
-        $display("%s: code %0d (expected %0d), Ceq %.1f pF, offset %.2f uA left %.2f uA by ofs %b, done %.2f us after release",
-                 label, trim, expected, ceq_pf(expected), offset_ua, net_ua(ofs, 1'b0), ofs,
-                 (done_time - release_time) / 1000.0);
+        $display("%s: code %0d found, %0d kept (expected %0d and %0d), Ceq %.1f pF, offset %.2f uA left %.2f uA by ofs %b, done %.2f us after release",
+                 label, found, trim, expected, expected_kept, ceq_pf(expected), offset_ua,
+                 net_ua(ofs, 1'b0), ofs, (done_time - release_time) / 1000.0);
     endtask
 
     task automatic check_search(input string label, input int stop_at);
@@ -486,6 +541,15 @@ module tokap_cal_tb;
             restart($sformatf("random_%0d", draw));
         end
 
+        // Find every code once, to cover each entry of the C2 table
+        for (int code = 0; code < 32; code++) begin
+            aim_at(code);
+            draw_offset();
+            restart($sformatf("table_code_%0d", code));
+        end
+        if (found_seen !== '1)
+            fail($sformatf("C2 table: codes found %b, not all 32", found_seen));
+
         // Keep the clock running after done
         gate_bypassed = 1'b1;
         run_code(7, -9);
@@ -576,6 +640,14 @@ module tokap_cal_tb;
             stop_at = cycle_in_search(2 * step + 1, step);
             drop_en_at($sformatf("offset_%s", search_name(step)), stop_at);
         end
+
+        // Drop en as the kept code loads, at either edge of the table
+        aim_at(6);
+        aim_offset(2);
+        drop_en_at("last_strobe", cycle_in_trial(4, TRIAL_STEPS - 1, 0));
+        aim_at(18);
+        aim_offset(-2);
+        drop_en_at("first_clear", cycle_in_search(0, 0));
 
         // Drop en during start
         aim_at(25);

@@ -1,19 +1,29 @@
 # Calibration model tests
 
+import dataclasses
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model.calibration import (BITS, CODES, TARGET_PF, CalibrationInputs, Mismatch,
-                               MismatchError, calibrate, correction_table, frozen_noise_ua,
-                               load_mismatch, offset_done_ua, run_draws,
-                               successive_approximation, worst, write_draws, yield_figures)
+                               MismatchError, TableError, apply_table, calibrate, common_table,
+                               correction_table, frozen_noise_ua, load_mismatch, offset_done_ua,
+                               edges_table, read_logic_table, run_draws,
+                               successive_approximation, table_edges, worst, write_draws,
+                               yield_figures)
+from model.core import trim_map
+from model.parameters import load_parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MISMATCH = ROOT / "model" / "mismatch.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# the model bench's parameters of the sign-off of 5dd1d43, one folder a corner
+SIGNOFF_RUNS = CASES / "model_runs"
+LOGIC = ROOT / "rtl" / "tokap_cal.sv"
+LOGIC_BENCH = ROOT / "rtl" / "tokap_cal_tb.sv"
 
 # the design equation's map, 331 to 509 pF
 PLAN_MAP = np.linspace(331.0, 509.0, CODES)
@@ -171,7 +181,7 @@ def test_draws_are_seeded():
     second = yield_figures(run_draws(inputs, NO_MISMATCH, draws=200, seed=3))
     print(first)
     assert first == second
-    assert first["yield_pct"] == 100.0
+    assert first["yield_without_c2_pct"] == 100.0
 
     # 0.15 uA is less than half a sink step, so code 0 leaves all of it
     assert first["offset_done_3sigma_ua"] == pytest.approx(0.15)
@@ -190,5 +200,141 @@ def test_parameters_and_draw_file(tmp_path):
     path = write_draws(result, tmp_path / "draws.csv")
     lines = path.read_text().splitlines()
     print(f"{path.name}: {len(lines)} lines, first {lines[1]}")
-    assert lines[0] == "draw,code,trimmed_err_pct,untrimmed_err_pct,offset_done_ua"
+    assert lines[0] == ("draw,code,code_kept,trimmed_err_pct,trimmed_c2_err_pct,"
+                        "untrimmed_err_pct,offset_done_ua")
     assert len(lines) == 51
+
+
+# C2 table over the three corners
+
+def signoff_inputs():
+    inputs = []
+    for corner in CORNERS:
+        params = load_parameters(SIGNOFF_RUNS / corner / "model_params.json")
+        inputs.append(CalibrationInputs.from_parameters(params, trim_map(params)))
+    return inputs
+
+
+def test_common_table_shape():
+    table = common_table(signoff_inputs())
+    print("common table:", table)
+    assert len(table) == CODES
+    assert set(table) <= {-1, 0, 1}
+
+    # +1 at the bottom, 0 in the middle, -1 at the top, in that order
+    assert table[0] == 1 and table[-1] == -1
+    assert all(shift == 0 for shift in table[7:18])
+    assert list(table) == sorted(table, reverse=True)
+
+
+def test_common_table_rules_agree():
+    inputs = signoff_inputs()
+    assert common_table(inputs, "mean") == common_table(inputs, "worst")
+    with pytest.raises(ValueError, match="rule"):
+        common_table(inputs, "median")
+    with pytest.raises(ValueError, match="no corners"):
+        common_table([])
+
+
+def test_common_table_of_one_corner_is_its_own():
+    for inputs in signoff_inputs():
+        assert common_table([inputs]) == correction_table(inputs)
+
+
+def test_logic_holds_the_derived_table():
+    table = tuple(common_table(signoff_inputs()))
+    print("tokap_cal:", read_logic_table(LOGIC))
+    assert read_logic_table(LOGIC) == table
+    assert read_logic_table(LOGIC_BENCH) == table
+
+
+def written(tmp_path, lines):
+    path = tmp_path / "table.sv"
+    path.write_text("\n".join(["    // begin C2 table", *lines, "    // end C2 table", ""]))
+    return path
+
+
+def test_logic_table_reader_takes_case_items(tmp_path):
+    items = [f"            5'd{code}: kept = 5'd{code};" for code in range(CODES)]
+    assert read_logic_table(written(tmp_path, items)) == (0,) * CODES
+    with pytest.raises(TableError, match="lacks code 5"):
+        read_logic_table(written(tmp_path, items[:5] + items[6:]))
+    with pytest.raises(TableError, match="twice"):
+        read_logic_table(written(tmp_path, items + items[:1]))
+    with pytest.raises(TableError, match="code 9 is not -1, 0 or \\+1"):
+        read_logic_table(written(tmp_path, items[:9] + ["            5'd9: kept = 5'd11;"]
+                                 + items[10:]))
+    path = tmp_path / "bare.sv"
+    path.write_text("module bare; endmodule\n")
+    with pytest.raises(TableError, match="no single C2 table"):
+        read_logic_table(path)
+
+
+def test_logic_table_reader_takes_edges(tmp_path):
+    def edges(raise_last, lower_first):
+        return [f"    localparam int C2_RAISE_LAST = {raise_last};",
+                f"    localparam int C2_LOWER_FIRST = {lower_first};"]
+
+    table = read_logic_table(written(tmp_path, edges(6, 18)))
+    print("edges 6 and 18:", table)
+    assert table == (1,) * 7 + (0,) * 11 + (-1,) * 14
+    assert read_logic_table(written(tmp_path, edges(-1, CODES))) == (0,) * CODES
+    with pytest.raises(TableError, match="lacks C2_LOWER_FIRST"):
+        read_logic_table(written(tmp_path, edges(6, 18)[:1]))
+    with pytest.raises(TableError, match="out of 0 to 31"):
+        read_logic_table(written(tmp_path, edges(31, CODES)))
+    with pytest.raises(TableError, match="overlap"):
+        read_logic_table(written(tmp_path, edges(20, 18)))
+    with pytest.raises(TableError, match="both"):
+        read_logic_table(written(tmp_path, edges(6, 18) + ["            5'd0: kept = 5'd1;"]))
+
+
+def test_table_edges_round_trip():
+    table = tuple(common_table(signoff_inputs()))
+    raise_last, lower_first = table_edges(table)
+    print(f"edges: raise up to {raise_last}, lower from {lower_first}")
+    assert edges_table(raise_last, lower_first) == table
+    with pytest.raises(TableError, match="does not run"):
+        table_edges([0, 1] + [0] * (CODES - 2))
+
+
+def test_apply_table_clips_to_the_codes():
+    table = [-1] + [0] * (CODES - 2) + [1]
+    assert apply_table([0, 5, CODES - 1], table).tolist() == [0, 5, CODES - 1]
+
+
+def test_table_leaves_the_parts_alone():
+    # The same seed gives the same parts with or without a table
+    inputs = signoff_inputs()[1]
+    mismatch = load_mismatch(MISMATCH, "ss_cold")
+    own = run_draws(inputs, mismatch, draws=300, seed=5)
+    none = run_draws(inputs, mismatch, draws=300, seed=5, table=[0] * CODES)
+    assert np.array_equal(own.trimmed_pct, none.trimmed_pct)
+    assert np.array_equal(none.corrected_pct, none.trimmed_pct)
+    assert np.array_equal(own.spread_trimmed_pct, none.spread_trimmed_pct)
+
+
+def test_frozen_noise_in_the_search():
+    inputs = signoff_inputs()[0]
+    mismatch = load_mismatch(MISMATCH, "tt")
+    noisy = yield_figures(run_draws(inputs, mismatch, draws=1000))
+    quiet = yield_figures(run_draws(dataclasses.replace(inputs, frozen_noise_na=1e-6), mismatch,
+                                    draws=1000))
+    print(f"3 sigma with frozen noise {noisy['trim_err_3sigma_without_c2_pct']:.2f}%, "
+          f"without {quiet['trim_err_3sigma_without_c2_pct']:.2f}%")
+    assert noisy["trim_err_3sigma_without_c2_pct"] > quiet["trim_err_3sigma_without_c2_pct"] + 0.5
+
+
+def test_common_table_lowers_the_worst_corner():
+    inputs = signoff_inputs()
+    table = common_table(inputs)
+    figures = {}
+    for corner in inputs:
+        result = run_draws(corner, load_mismatch(MISMATCH, corner.corner), draws=1000, table=table)
+        figures[corner.corner] = yield_figures(result)
+        print(corner.corner, {key: round(value, 3) for key, value in figures[corner.corner].items()
+                              if key.startswith(("trim_err_3sigma", "yield"))})
+    without = max(values["trim_err_3sigma_without_c2_pct"] for values in figures.values())
+    with_table = max(values["trim_err_3sigma_pct"] for values in figures.values())
+    assert with_table < without
+    assert figures["ss_cold"]["yield_pct"] >= figures["ss_cold"]["yield_without_c2_pct"]

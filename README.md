@@ -79,7 +79,7 @@ With the filter isolated from cp, every trial resets t to vrst, holds a at vhold
 | Stop | 2 | free | free | dump | holds |
 | Strobe | 1 | judged | free | dump | holds |
 
-After the fifth strobe the copier is switched off and vx stays open from t while the offset search sets tokap_odac. Each of its six decisions takes three cycles: vx is cleared to vthr, the remaining offset moves it for one cycle, and tokap_ocomp judges it against vthr. The first decision sets the sign and the other five the magnitude, with half a step of current against the correction while the magnitude is judged, so that the code found is the nearest one. The ramp stays on, steered to its dump, until done, because switching its bias off disturbs vcm.
+The clock edge that ends the fifth strobe loads the code kept, which is the code found moved by one code where the C2 table says so (see the page "Correction of C2 from the code found"), so the table adds no cycle. The copier is then switched off and vx stays open from t while the offset search sets tokap_odac. Each of its six decisions takes three cycles: vx is cleared to vthr, the remaining offset moves it for one cycle, and tokap_ocomp judges it against vthr. The first decision sets the sign and the other five the magnitude, with half a step of current against the correction while the magnitude is judged, so that the code found is the nearest one. The ramp stays on, steered to its dump, until done, because switching its bias off disturbs vcm.
 
 The search takes 2 synchroniser cycles, 8 start cycles, five trials of 72 cycles and 18 search cycles, 38.9 us from en. en is a level: en low clears the logic asynchronously and its release is synchronised, so any pulse restarts the search. Once done, the ramp, the copier and both comparators are idle, tokap_odac keeps its code, cp is joined to vctrl, and the logic's clock is stopped by the kit's clock-gate cell.
 
@@ -93,7 +93,7 @@ layout/tokap_cmul.tcl reads circuits/tokap_cmul.spice and draws every device wit
 
 model/ holds the model in two parts. model/core.py gives the multiplied capacitor's admittance, Y(f) = jwC (1 + K(f)) / (1 + jwC/gmo) + jw c_t + g_out, with K(f) = k / (1 + jf/fp), and from it the series and parallel resistance, the filter's zero and pole with R and C2, and the density at vctrl of the current noise at vx. Its trim map is the design equation, k linear in the code between the two ends. model/calibration.py runs the five trials of the search on that map with the error terms of the error budget (ramp mismatch, comparator offset, the copier's residual and frozen noise, the noise integrated during the ramp, the output conductance, capacitor and factor mismatch) over 1,000 seeded parts, and rounds each part's offset to the nearest code of tokap_odac for the offset left once done.
 
-The model bench (`benches/model.py`, a command bench) simulates the blocks at each corner with decks in benches/model/: the core with its trim array at codes 0 and 31 (C, the capacitance at t, k at 10 kHz and its phase at 1 MHz, gmo, the output conductance), tokap_az's output switch, tokap_lf, the ramp current, the comparator's offset, tokap_odac's steps and the current noise at vx. It runs the aznoise bench's own deck for the frozen noise in the auto-zero state, the worst of codes 0, 16 and 31, and writes all these to model_params.json in its run folder. It then runs the impedance bench's own deck and compares the model's Ceq at 10 kHz with that fixture on transistors at codes 0, 16 and 31, with t at 0.8 V (model_agreement). The sigmas of the draws are in model/mismatch.toml, each with the mismatch run that gave it. The model also judges a table that would move the code found by one code at the ends of the map to undo C2's share of the MIM corner; the logic does not apply it, because no transistor run has confirmed it yet.
+The model bench (`benches/model.py`, a command bench) simulates the blocks at each corner with decks in benches/model/: the core with its trim array at codes 0 and 31 (C, the capacitance at t, k at 10 kHz and its phase at 1 MHz, gmo, the output conductance), tokap_az's output switch, tokap_lf, the ramp current, the comparator's offset, tokap_odac's steps and the current noise at vx. It runs the aznoise bench's own deck for the frozen noise in the auto-zero state, the worst of codes 0, 16 and 31, and writes all these to model_params.json in its run folder. It then runs the impedance bench's own deck and compares the model's Ceq at 10 kHz with that fixture on transistors at codes 0, 16 and 31, with t at 0.8 V (model_agreement). The sigmas of the draws are in model/mismatch.toml, each with the mismatch run that gave it. The model keeps the code that tokap_cal makes of the code found, moved by one code where its C2 table undoes C2's share of the MIM corner, and prints the same figures without the table under names ending in _without_c2_, over the same parts. rtl/tokap_cal_table.py derives that table from the three corners' parameters and writes it into the logic and its testbench.
 
 ## Logic and flow
 
@@ -144,7 +144,7 @@ The project's own rows hold the block budgets of the architecture:
 | comp_offset (sigma) | 0.45 mV | 0.368 mV | met |
 | comp_decision, comp_resolves | 50 ns, 1 | 22.0 ns, 1 | met |
 
-signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples, and the corners ended on codes 11 (tt), 4 (ss_cold) and 20 (ff_hot). The calibrate bench also prints the offset code, the class-A margin of the last stage (38.9% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (+46 nA at tt, +86 nA at ff_hot and -1.35 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.9 to 6.1 mV) and t just before and after the ramp stops (0.954 V and 0.938 V at tt). The model bench prints the model's trimmed error at the 99.73rd percentile (2.91% at tt, 4.33% at ss_cold, 2.70% at ff_hot, frozen noise included), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and a C2 correction that the logic does not apply; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
+signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples, and the corners ended on codes 11 (tt), 4 (ss_cold) and 20 (ff_hot). The calibrate bench also prints the offset code, the class-A margin of the last stage (38.9% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (+46 nA at tt, +86 nA at ff_hot and -1.35 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.9 to 6.1 mV) and t just before and after the ramp stops (0.954 V and 0.938 V at tt). The model bench prints the model's trimmed error at the 99.73rd percentile (2.91% at tt, 4.33% at ss_cold, 2.70% at ff_hot, frozen noise included), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and the same figures with the C2 table; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
 
 Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of 6049452 took 28 minutes on 8 cores and 204 CPU minutes (spec group 1590 s, faults 80 s), which .ci/run prints at its end. That is over the 150 CPU minutes that CI on a 2-core machine allows, and ci_time stays on the pending list. Most of it is the 33 calibrate runs; the design note "Run time of the calibrate bench" gives what was tried.
 

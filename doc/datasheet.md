@@ -23,11 +23,11 @@ The base capacitor C sits between the filter node t and the sense node a. A dege
 | cp | inout | charge-pump pin, joined to vctrl once done |
 | vctrl | inout | filter node, to the VCO |
 | done | out | calibration finished, the code is final |
-| trim[4:0] | out | the code found, for readback |
+| trim[4:0] | out | the code kept (the code found, moved by the C2 table), for readback |
 
 ## Calibration
 
-Raise en after the supply, iref and the clock are up, with rst_n released. The filter is isolated from cp while the search runs. Each of the five trials resets t to vrst, lets the copier take up the chain's offset, ramps t with 30 uA for 52 clock cycles and judges t against vthr two cycles after the ramp is steered away, so that neither R nor the multiplier's series resistance is in the judgement. If t ends above vthr the capacitance is still too small and the trial's bit is kept. After the fifth trial a search of six decisions sets tokap_odac, and done rises.
+Raise en after the supply, iref and the clock are up, with rst_n released. The filter is isolated from cp while the search runs. Each of the five trials resets t to vrst, lets the copier take up the chain's offset, ramps t with 30 uA for 52 clock cycles and judges t against vthr two cycles after the ramp is steered away, so that neither R nor the multiplier's series resistance is in the judgement. If t ends above vthr the capacitance is still too small and the trial's bit is kept. After the fifth trial the code found is moved by one code where the C2 table says so, a search of six decisions sets tokap_odac at the code kept, and done rises.
 
 | Step of a trial | Cycles | t | Ramp | Copier |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ The trimmed yield comes from the model, not from transistors. The model bench ta
 | Offset left at t once done, 99.73rd percentile | 0.19 uA | 1.24 uA | 0.21 uA |
 | Parts within 0.5 uA once done | 100% | 99.5% | 100% |
 
-At ss_cold the errors sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 11 of 1,000 parts. The C2 table, which would move the code found by one code at the ends of the map, lowers the error across the MIM spread by 0.04 to 0.43 points in the model. The logic does not apply it, because no transistor run has confirmed it. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
+At ss_cold the errors sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 11 of 1,000 parts. The C2 table moves the code found by one code outside codes 7 to 17. In these runs each corner was judged with its own table, which lowered the error across the MIM spread by 0.04 to 0.43 points in the model. tokap_cal applies one table at every corner, and the page "Correction of C2 from the code found" gives its figures. No transistor run has confirmed it yet. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
 
 ![Trimmed error over the model's draws](datasheet_trimmed_error.png)
 
