@@ -6,6 +6,10 @@ Tokap calibrate bench: whole circuit from a supply ramp to done, then Ceq at 10 
 * For Ceq the bench closes the reset switch (its own access to t), holds cp stiff, and
 * drives a 10 kHz sine at vrst; Y = I/V at t, less the real branch through R. It does so
 * with the code found, then with codes 15 and 16 forced, for the untrimmed figure.
+* The devices are silent in a transient, so the noise that the copier freezes at the end
+* of each auto-zero is added as an estimate: one gaussian draw a trial, of sigma_f_na rms
+* (set by the bench's .noise step in the same state and sample), injected at vx from the
+* copier's sample to the strobe. The calibrated figures include it.
 
 * supply ramp, with separate ammeters for the core and the calibration domain
 vsup sup 0 pwl(0 0 0.2u 0 1.2u {vdd})
@@ -17,13 +21,48 @@ vcal rail vdd_cal 0
 * reference current, from the core rail
 iiref vdd_core iref 10u
 
-* 10 MHz clock, 1 ns edges through 100 Ohm, from 1.4 us (six edges before en) to 43.55 us
-* Each edge costs about 20 time points, so the clock runs only while the logic needs it
-* and through the idle window after done; the pulse count ends its edges, so the Ceq
-* segments take long steps.
-vclk clk_src 0 pulse(0 {vdd} 1.4u 1n 1n 49n 100n 422)
+* 10 MHz clock through the kit's gate cell wherever the logic's outputs or a comparator
+* switch: from 1.4 us (six edges before en) through the first trial's settle step, around
+* each copier sample (az falls at 4.7 us and every 7.2 us after), around each strobe with
+* the next trial's hold and settle steps (strobes at 10.2 us and every 7.2 us after), and
+* from the last strobe through the offset search and the idle window. Each analog edge
+* costs about 20 time points, so through the quiet cycles between, the logic takes a
+* digital clock instead.
+vclk1 clk1 0 pulse(0 {vdd} 1.4u 1n 1n 49n 100n 22)
+vclk2 clk2 clk1 pulse(0 {vdd} 4.5u 1n 1n 49n 100n 4)
+vclk3 clk3 clk2 pulse(0 {vdd} 10.1u 1n 1n 49n 100n 7)
+vclk4 clk4 clk3 pulse(0 {vdd} 11.7u 1n 1n 49n 100n 4)
+vclk5 clk5 clk4 pulse(0 {vdd} 17.3u 1n 1n 49n 100n 7)
+vclk6 clk6 clk5 pulse(0 {vdd} 18.9u 1n 1n 49n 100n 4)
+vclk7 clk7 clk6 pulse(0 {vdd} 24.5u 1n 1n 49n 100n 7)
+vclk8 clk8 clk7 pulse(0 {vdd} 26.1u 1n 1n 49n 100n 4)
+vclk9 clk9 clk8 pulse(0 {vdd} 31.7u 1n 1n 49n 100n 7)
+vclk10 clk10 clk9 pulse(0 {vdd} 33.3u 1n 1n 49n 100n 4)
+vclk11 clk_src clk10 pulse(0 {vdd} 38.9u 1n 1n 49n 100n 47)
 rclk clk_src clk 100
 .model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* digital clock in phase with the analog one, let through only while the analog clock
+* is stopped low; the gate's delays match those of the gate cell and the bridge
+* A step that the analog solver rejects after the logic has taken an edge replays the
+* digital inputs since the step's start, so the logic sees a second edge if the replay
+* reaches back past the clock's last fall. The bench therefore fails a run whose logic
+* ran more than 50 ns ahead, and checks every step's length in cycles.
+vosc osc_control 0 1
+aosc osc_control d_osc clock_digital
+.model clock_digital d_osc cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5
++ init_phase=180 rise_delay=1p fall_delay=1p
+vosc_on osc_window 0 pwl(0 0 3.57u 0 3.571u {vdd}
++ 4.47u {vdd} 4.471u 0 4.87u 0 4.871u {vdd} 10.07u {vdd} 10.071u 0 10.77u 0 10.771u {vdd}
++ 11.67u {vdd} 11.671u 0 12.07u 0 12.071u {vdd} 17.27u {vdd} 17.271u 0 17.97u 0 17.971u {vdd}
++ 18.87u {vdd} 18.871u 0 19.27u 0 19.271u {vdd} 24.47u {vdd} 24.471u 0 25.17u 0 25.171u {vdd}
++ 26.07u {vdd} 26.071u 0 26.47u 0 26.471u {vdd} 31.67u {vdd} 31.671u 0 32.37u 0 32.371u {vdd}
++ 33.27u {vdd} 33.271u 0 33.67u 0 33.671u {vdd} 38.87u {vdd} 38.871u 0)
+aoscw [osc_window] [d_osc_window] bridge_in
+aoscg [d_osc d_osc_window] d_osc_gated clock_and
+.model clock_and d_and rise_delay=0.72n fall_delay=0.84n
+aclk [d_gclk d_osc_gated] d_clk clock_or
+.model clock_or d_or rise_delay=1p fall_delay=1p
 
 * enable after the supply, logic reset released before it
 ven en_src 0 pwl(0 0 2u 0 2.002u {vdd})
@@ -57,12 +96,12 @@ xtop vdd_core vdd_cal 0 iref clk en vrst vthr cp vctrl done trim0 trim1 trim2 tr
 + tokap_top
 
 * calibration logic in Icarus through bridges with set delays
-aadc [gclk rstn en cmp cmpx] [d_clk d_rstn d_en d_cmp d_cmpx] bridge_in
+aadc [gclk rstn en cmp cmpx] [d_gclk d_rstn d_en d_cmp d_cmpx] bridge_in
 .model bridge_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 alogic [d_clk d_rstn d_en d_cmp d_cmpx]
 + [d_t4 d_t3 d_t2 d_t1 d_t0 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_oh d_cal d_copy d_hold d_rst d_az
 + d_steer d_strobe d_clearx d_strobex d_iso d_done] tokap_cal
-.model tokap_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tokap_cal"]
+.model tokap_cal d_cosim simulation="ivlng" sim_args=["./tokap_cal"]
 adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_oh d_cal d_copy d_hold d_rst d_az
 + d_steer d_strobe d_clearx d_strobex d_iso d_done]
 + [g_t4 g_t3 g_t2 g_t1 g_t0 g_o5 g_o4 g_o3 g_o2 g_o1 g_o0 g_oh g_cal g_copy g_hold g_rst g_az
@@ -128,6 +167,23 @@ xrepn rep_dn_am rep_gn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 vamrp rep_dp_am rep_dp 0
 xrepp rep_dp_am rep_gp rep_vdd rep_vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* frozen-noise estimate, outside every cell: one draw a trial (draw1 to draw5, in units of
+* sigma, from the bench), held from the copier's sample to the strobe. It is injected at vx
+* only once t is free (rst falling while copy is high), because in the reconnect cycle it
+* would flow into vrst and be read as the copier's residual. The draws change 0.8 us after
+* each strobe, in the gap before the next sample, and end after the last.
+ainvrst d_rst d_rst_n bench_inverter
+.model bench_inverter d_inverter rise_delay=1p fall_delay=1p
+afrozen d_copy d_rst_n NULL d_strobe d_frozen NULL frozen_window
+.model frozen_window d_dff clk_delay=2n reset_delay=1n ic=0
+afrozenb [d_frozen] [frozen_on] frozen_bridge
+.model frozen_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+vdraw draw 0 pwl(0 0 3.8u 0 3.801u {draw1} 11u {draw1} 11.001u {draw2} 18.2u {draw2}
++ 18.201u {draw3} 25.4u {draw3} 25.401u {draw4} 32.6u {draw4} 32.601u {draw5} 39.8u {draw5}
++ 39.801u 0)
+bfrozen 0 frozen i = {sigma_f_na*1e-9}*v(draw)*v(frozen_on)
+vamfrozen frozen xtop.vx 0
+
 .options klu
 
 .control
@@ -135,7 +191,7 @@ save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.
 + v(xtop.vcm) v(xtop.steer) v(xtop.az) v(xtop.strobe) v(xtop.rst) v(xtop.hold)
 + v(l_ofs0) v(l_ofs1) v(l_ofs2) v(l_ofs3) v(l_ofs4) v(l_ofs5) v(xtop.vx) v(xtop.strobex)
 + i(vcore) i(vcal) i(vamr) i(vamcp) i(vamrn) i(vamrp)
-save v(iref) v(xtop.pbias) v(l_cal) v(clk)
+save v(iref) v(xtop.pbias) v(l_cal) v(clk) v(cmp) v(draw) v(frozen_on) v(vthr) v(xtop.rst) i(vamfrozen)
 tran 200n 400u
 
 * write the calibration transient for the datasheet
@@ -152,7 +208,7 @@ meas tran t_done when v(done)=$&vhalf rise=1
 let tcal_us = (t_done - t_en)*1e6
 echo "tcal_us = $&tcal_us"
 
-* code found
+* code kept, on the readback pins once done
 meas tran v_b0 find v(trim0) at=45u
 meas tran v_b1 find v(trim1) at=45u
 meas tran v_b2 find v(trim2) at=45u
@@ -165,6 +221,25 @@ let bit3 = v_b3 gt vhalf
 let bit4 = v_b4 gt vhalf
 let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4
 echo "code = $&code"
+
+* code found by the search, before the C2 table moves it: bits 4 to 1 as the trim lines
+* stand in the last trial, whose trial bit holds bit 0 high, and bit 0 as the comparator
+* decides at the last strobe
+meas tran t_strobe_last when v(xtop.strobe)=$&vhalf rise=5
+meas tran t_strobe_end when v(xtop.strobe)=$&vhalf fall=5
+let t_decided = t_strobe_end - 5n
+meas tran v_cmp_last find v(cmp) at=$&t_decided
+meas tran v_f1 find v(trim1) at=t_strobe_last
+meas tran v_f2 find v(trim2) at=t_strobe_last
+meas tran v_f3 find v(trim3) at=t_strobe_last
+meas tran v_f4 find v(trim4) at=t_strobe_last
+meas tran v_f0 find v(trim0) at=t_strobe_last
+if v_f0 lt vhalf
+  echo "error: the trial bit is low in the last trial"
+end
+let code_found = (v_cmp_last gt vhalf) + 2*(v_f1 gt vhalf) + 4*(v_f2 gt vhalf)
+let code_found = code_found + 8*(v_f3 gt vhalf) + 16*(v_f4 gt vhalf)
+echo "code_found = $&code_found"
 
 * offset code found, positive where the correction sources current into vx
 let odac_mag = 0
@@ -224,7 +299,7 @@ let resid_offset_abs_na = abs(resid_offset_na)
 echo "resid_offset_abs_na = $&resid_offset_abs_na"
 
 * a's release current at vx when the copier samples, 27 C da/dt over the last
-* auto-zero cycle, the worst of the five trials
+* auto-zero cycle, the first trial's and the worst of the five trials
 * The window ends 2 ns before az's edge, since the edge itself kicks a by about 0.5 mV
 * as the copier lets go, which is no part of a's settling.
 let a_release_na = 0
@@ -236,12 +311,88 @@ while trial le 5
   meas tran a_k1 find v(xtop.a) at=$&t_azk1
   meas tran a_k0 find v(xtop.a) at=$&t_azk0
   let release_k = 27*15p*(a_k1 - a_k0)/100n*1e9
+  if trial eq 1
+    let a_release_first_na = release_k
+  end
   if abs(release_k) gt abs(a_release_na)
     let a_release_na = release_k
   end
   let trial = trial + 1
 end
+echo "a_release_first_na = $&a_release_first_na"
 echo "a_release_na = $&a_release_na"
+
+* cycles the logic counted in each step: en to the first copier sample, each sample to
+* its strobe, each strobe to the next sample, and en to done
+meas tran t_az1 when v(xtop.az)=$&vhalf fall=1
+let count_error = abs((t_az1 - t_en)/100n - 27)
+let trial = 1
+while trial le 5
+  meas tran t_azk when v(xtop.az)=$&vhalf fall=$&trial
+  meas tran t_sk when v(xtop.strobe)=$&vhalf rise=$&trial
+  let deviation = abs((t_sk - t_azk)/100n - 55)
+  if trial lt 5
+    let next = trial + 1
+    meas tran t_an when v(xtop.az)=$&vhalf fall=$&next
+    if abs((t_an - t_sk)/100n - 17) gt deviation
+      let deviation = abs((t_an - t_sk)/100n - 17)
+    end
+  end
+  if deviation gt count_error
+    let count_error = deviation
+  end
+  let trial = trial + 1
+end
+if abs(tcal_us*10 - 389) gt count_error
+  let count_error = abs(tcal_us*10 - 389)
+end
+echo "count_error_cycles = $&count_error"
+if count_error gt 0.05
+  echo "error: a step of the search took $&count_error cycles more or less than the logic counts"
+end
+
+* frozen-noise draws, the same from before the copier's sample to the strobe, injected
+* from the ramp's start and never in the reconnect cycle; a decision moved where the
+* draw's charge on Ctot (about 460 pF) crossed vthr
+meas tran vthr_v avg v(vthr) from=2u to=40u
+let moved = 0
+let trial = 1
+while trial le 5
+  meas tran t_azk when v(xtop.az)=$&vhalf fall=$&trial
+  meas tran t_rstk when v(xtop.rst)=$&vhalf fall=$&trial
+  meas tran t_sk when v(xtop.strobe)=$&vhalf rise=$&trial
+  let t_in = t_azk - 10n
+  let t_out = t_sk - 10n
+  meas tran draw_in find v(draw) at=$&t_in
+  meas tran draw_out find v(draw) at=$&t_out
+  meas tran on_k find v(frozen_on) at=$&t_out
+  let t_reconnect = t_azk + 50n
+  meas tran on_reconnect find v(frozen_on) at=$&t_reconnect
+  if on_reconnect gt 0.01
+    echo "error: the frozen-noise window was open in the reconnect cycle of trial $&trial"
+  end
+  if abs(draw_in - draw_out) gt 1e-9
+    echo "error: the frozen-noise draw changed inside trial $&trial"
+  end
+  if on_k lt 0.99
+    echo "error: the frozen-noise window was shut at the strobe of trial $&trial"
+  end
+  meas tran i_frozen find i(vamfrozen) at=$&t_out
+  let frozen_draw_na = i_frozen*1e9
+  echo "frozen_draw_na = $&frozen_draw_na"
+  meas tran t_sv find v(xtop.t) at=t_sk
+  let shift = frozen_draw_na*1e-9*(t_sk - t_rstk)/460p
+  let margin = t_sv - vthr_v
+  if margin*(margin - shift) lt 0
+    let moved = moved + 1
+  end
+  let trial = trial + 1
+end
+echo "noise_moved_decisions = $&moved"
+meas tran on_done find v(frozen_on) at=45u
+if on_done gt 0.01
+  echo "error: the frozen-noise window is open after done"
+end
 
 * a against vcm at the copier's sample instant, and vcm's droop over the trials
 meas tran a_at_az find v(xtop.a) at=t_az5

@@ -38,4 +38,55 @@ The two kept changes take 52 MOSFETs out of the 822 (tokap_odac's 62 unit device
 
 The two planted faults that ran the calibrate bench are now aimed at shorter benches: the copier's sample-phase slip at the copier's drain level on the aznoise bench, and the hold-release slip at the logic's self-checking bench, whose step table expects hold low from the settle step on.
 
-In the clean-clone sign-off of revision 237fdaa (`bash .ci/run`, 8 cores, eight runs at once) the 33 calibrate runs took 12,575 CPU seconds, 4.4 to 8.6 minutes each, against 14,926 seconds before. The spec group took 1818 s, the faults 58 s (495 s before), and the whole CI 31.8 minutes. The check run of revision ab3e8d5, whose simulations are the same and whose figures came out equal, took 10,982 CPU seconds for the calibrate runs (3.6 to 7.8 minutes each) and 29.2 minutes in all, so the spread between two runs on the same machine is about 8%. What is left is set by the clock's edge count and the device count, and neither can go without changing what is simulated, so a run stays above the aim of 3 CPU minutes, and the CI meets its 30 minutes only without margin.
+In the clean-clone sign-off of revision 237fdaa (`bash .ci/run`, 8 cores, eight runs at once) the 33 calibrate runs took 12,575 CPU seconds, 4.4 to 8.6 minutes each, against 14,926 seconds before. The spec group took 1818 s, the faults 58 s (495 s before), and the whole CI 31.8 minutes. The check run of revision ab3e8d5, whose simulations are the same and whose figures came out equal, took 10,982 CPU seconds for the calibrate runs (3.6 to 7.8 minutes each) and 29.2 minutes in all, so the spread between two runs on the same machine is about 8%. With the clock's edge count and the device count left, a run stayed above the aim of 3 CPU minutes, and the CI met its 30 minutes only without margin, until the logic took a digital clock through its quiet cycles (below).
+
+## Digital clock through the quiet cycles
+
+Most of the time points were the clock's own: after each edge ngspice restarts the step at a tenth of the last one, so every cycle of the 388 cost about 47 points whether or not anything moved. The logic in d_cosim only needs an edge, and a digital edge (XSPICE d_osc, ANDed with a window and ORed with the gate cell's output after its bridge) puts no breakpoint into the analog solution. The bench therefore drives the kit's gate cell with the analog clock only where the logic's outputs or a comparator switch, and gives the logic the digital clock through the cycles between:
+
+| Analog clock | Cycles | Why |
+|---|---|---|
+| 1.4 us to the first trial's settle step | 22 | the gate cell passes the clock at the start, and the start and hold steps switch every block |
+| two cycles before each copier sample to the ramp's start | 4 a trial | the residual and a's release are read here |
+| one cycle before each strobe through the next trial's settle step | 7 a trial | the comparator decides, and hold, rst and az switch |
+| the last strobe through the offset search and the idle window | 47 | tokap_ocomp decides every third cycle, done rises, and the gate cell stops the clock |
+
+The digital clock runs through the 260 cycles of the auto-zero and the ramp in which no output of the logic moves. Its edges are delayed by 0.72 ns (rise) and 0.84 ns (fall) to line up with those of the gate cell and its bridge.
+
+Every run below is the transient deck at tt without mismatch, composed with the header and netlist of the `signoff sim` run of 5dd1d43 (build/base_tt) and run by `ngspice -b` with signoff's start-up file, without the frozen-noise draws. The first row is the deck of 5dd1d43 itself, and it reproduces that `signoff sim` run to the printed digits. Time is ngspice's elapsed time on one thread with other runs beside it.
+
+| Clock for the logic | Time | Points | Residual | a's release | Ceq | tcal_us |
+|---|---|---|---|---|---|---|
+| analog throughout (5dd1d43) | 253 s | 22,707 | -102.6 nA | +45.8 nA | 422.011 pF | 38.901 |
+| digital from 2.27 to 40.67 us | 83 s | 7,423 | -121.0 nA | +71.7 nA | 421.925 pF | 38.801 |
+| the same at reltol 5e-4 | 89 s | 8,906 | -99.9 nA | +45.8 nA | 421.879 pF | 38.701 |
+| digital, with a dummy pulse that repeats the clock's edges into a resistor | 127 s | 16,850 | -112.7 nA | +43.7 nA | 422.023 pF | 38.901 |
+| digital, analog for four cycles around each copier sample | 68 s | 8,344 | -112.9 nA | +46.2 nA | 422.011 pF | 38.901 |
+| digital, analog as in the table above (kept) | 113 s | 10,511 | -100.9 nA | +45.0 nA | 422.012 pF | 38.901 |
+
+With the digital clock throughout, two things went wrong. The logic counted too many cycles in some runs (tcal_us 38.801 and 38.701, one and two cycles short). Where the analog solver rejects a step after d_cosim has let the logic take an edge, the step is redone from up to 65 ns earlier, the clock's last fall and rise are replayed, and the logic takes the same edge twice (Icarus's shim prints "time reversal" each time). With the analog clock no such reversal appeared in any run. The figures also drifted. The residual and a's release are read over 80 and 100 ns windows at the copier's sample, and without the clock's breakpoints those windows held only a few time points. The dummy-pulse run shows that the breakpoints alone do not restore the residual, and the gate cell's own switching matters as well: in the deck of 5dd1d43 the residual moves by 7 nA when the supply's 0.2 Ohm is taken out.
+
+The kept arrangement takes the analog clock wherever the logic's outputs switch. It gave no time reversal at tt, ss_cold or ff_hot, and its figures lie within the tolerances above: the residual within 1.7 nA, a's release within 0.8 nA, Ceq within 0.001 pF, and the code, the offset code, tcal_us, the untrimmed error and the current once done unchanged. The idle current of the calibration blocks reads 2.5 nA higher (0.095 against 0.093 uA). The bench still fails a run whose logic ran more than 50 ns ahead of the analog solver, since a replay that reaches back past the clock's last fall can give a second edge, and it checks the length of every step in cycles: en to the first sample 27, each sample to its strobe 55, each strobe to the next sample 17 and en to done 389.
+
+Time points of the whole deck at tt by segment, before (5dd1d43, `signoff sim signoff/tokap.toml calibrate --corner tt --samples 0 --out build/base_tt`) and after (this deck with the frozen-noise draws, `--out build/seg_t`):
+
+| Segment | Before | Points a cycle | After | Points a cycle |
+|---|---|---|---|---|
+| power-up, 0 to 2 us | 437 | 21.8 | 437 | 21.8 |
+| start and trial 1, to 10.2 us | 3,783 | 46.1 | 1,367 | 16.7 |
+| trial 2 | 3,494 | 48.5 | 1,019 | 14.2 |
+| trial 3 | 3,436 | 47.7 | 1,020 | 14.2 |
+| trial 4 | 3,439 | 47.8 | 1,027 | 14.3 |
+| trial 5 | 3,446 | 47.9 | 1,009 | 14.0 |
+| offset search, 39.0 to 40.9 us | 1,692 | 89.1 | 1,691 | 89.0 |
+| idle window, to 43.4 us | 1,004 | 40.2 | 951 | 38.0 |
+| to the forced levels at 47 us | 86 | | 88 | |
+| forced levels, to 60 us | 102 | | 102 | |
+| Ceq sweep, code found | 500 | | 500 | |
+| gap | 133 | | 133 | |
+| Ceq sweep, code 15 | 500 | | 500 | |
+| gap | 154 | | 154 | |
+| Ceq sweep, code 16 | 501 | | 501 | |
+| total | 22,707 | | 10,499 | |
+
+One calibrate run at tt now takes 120 CPU seconds (`/usr/bin/time` on `signoff sim ... --out build/seg_t`), of which the .noise step for the frozen-noise estimate takes 22 s, against 281 CPU seconds for the deck of 5dd1d43 under the same load. The offset search and the idle window now make a quarter of the transient's points, and both keep the analog clock: the search because tokap_ocomp decides every third cycle, and the idle window because the idle current must be read with the clock running into the gate cell.
