@@ -190,12 +190,28 @@ def main():
     progress(f"wrote {draws_path}")
     print(f"The yield, trim error and offset figures below come from the model's {DRAWS} draws "
           f"at {corner}, not from transistors. They keep the code that tokap_cal's C2 table makes "
-          f"of the code found; those named _without_c2_ keep the code found, over the same draws.")
+          f"of the code found; those named _without_table_ keep the code found, over the same draws.")
     for name, value in calibration.yield_figures(result).items():
         print(f"{name} = {value:.6g}")
     print("C2 table in tokap_cal, codes 0 to 31: " + calibration.format_table(table))
     print(f"C2 table of the {corner} map alone:     "
           + calibration.format_table(calibration.correction_table(inputs)))
+
+    # State every line of the error budget in Ceq terms
+    progress("error budget in Ceq terms")
+    ratio = calibration.ctot_ratio(inputs)
+    print(f"The term_ and budget_ figures below are the error budget's lines in Ceq terms, "
+          f"in percent of {calibration.TARGET_PF:.0f} pF, from the model's parameters and "
+          f"mismatch at {corner}, not from transistors. Random terms are 3 sigma and the others "
+          f"their extremes. Errors of the ramp's judgement of Ctot are multiplied by Ctot/Ceq, "
+          f"{ratio:.4f} here. Those named _without_table_ take C2 without tokap_cal's C2 "
+          f"table, and the others keep the code that it makes of the code found. budget_shift_pct is the signed sum of the terms that the "
+          f"draws apply to every part, to be set against trim_err_mean_without_table_pct.")
+    for name, value in calibration.budget_figures(inputs, mismatch, table).items():
+        print(f"{name} = {value:.6g}")
+    unmodelled = ", ".join(f"{name} {value:.2f}%"
+                           for name, value in calibration.UNMODELLED_BUDGET_PCT.items())
+    print(f"Not modelled, so taken at their budget in the systematic total: {unmodelled}.")
 
 
 if __name__ == "__main__":

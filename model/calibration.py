@@ -177,10 +177,18 @@ def frozen_noise_ua(rng, draws, rms_na, spread_ratio=0.0):
     return part_rms * 1e-3 * rng.standard_normal((draws, BITS))
 
 
-def ramp_noise_ua(rng, draws, in_vx_pa, ramp_us=RAMP_US):
+def frozen_noise_sigma_ua(rms_na, spread_ratio=0.0):
+    # rms of a trial over the parts, each part's rms spread as frozen_noise_ua draws it
+    return rms_na * 1e-3 * math.sqrt(1.0 + spread_ratio ** 2)
+
+
+def ramp_noise_rms_ua(in_vx_pa, ramp_us=RAMP_US):
     # White current noise averaged over the ramp: rms of i_n / sqrt(2 T)
-    rms_ua = in_vx_pa * 1e-6 / math.sqrt(2.0 * ramp_us * 1e-6)
-    return rms_ua * rng.standard_normal((draws, BITS))
+    return in_vx_pa * 1e-6 / math.sqrt(2.0 * ramp_us * 1e-6)
+
+
+def ramp_noise_ua(rng, draws, in_vx_pa, ramp_us=RAMP_US):
+    return ramp_noise_rms_ua(in_vx_pa, ramp_us) * rng.standard_normal((draws, BITS))
 
 
 def ramp_mismatch(rng, draws, sigma_pct):
@@ -473,18 +481,18 @@ def yield_figures(result):
     # The plain names keep the code that the logic keeps, after its C2 table
     return {
         "yield_pct": float(np.mean(np.abs(result.corrected_pct) <= LIMIT_PCT) * 100.0),
-        "yield_without_c2_pct": float(np.mean(np.abs(result.trimmed_pct) <= LIMIT_PCT) * 100.0),
+        "yield_without_table_pct": float(np.mean(np.abs(result.trimmed_pct) <= LIMIT_PCT) * 100.0),
         "trim_err_3sigma_pct": percentile_pct(result.corrected_pct),
-        "trim_err_3sigma_without_c2_pct": percentile_pct(result.trimmed_pct),
+        "trim_err_3sigma_without_table_pct": percentile_pct(result.trimmed_pct),
         "trim_err_worst_pct": worst(result.corrected_pct),
-        "trim_err_worst_without_c2_pct": worst(result.trimmed_pct),
+        "trim_err_worst_without_table_pct": worst(result.trimmed_pct),
         "trim_err_mean_pct": float(np.mean(result.corrected_pct)),
-        "trim_err_mean_without_c2_pct": float(np.mean(result.trimmed_pct)),
+        "trim_err_mean_without_table_pct": float(np.mean(result.trimmed_pct)),
         "c2_moved_pct": float(np.mean(np.asarray(result.table)[result.code] != 0) * 100.0),
         "untrim_min_pct": float(np.min(result.untrimmed_pct)),
         "untrim_max_pct": float(np.max(result.untrimmed_pct)),
         "err_9973_pct": percentile_pct(result.spread_corrected_pct),
-        "err_9973_without_c2_pct": percentile_pct(result.spread_trimmed_pct),
+        "err_9973_without_table_pct": percentile_pct(result.spread_trimmed_pct),
         "offset_done_3sigma_ua": percentile_pct(result.offset_done_ua),
         "offset_done_yield_pct": float(np.mean(np.abs(result.offset_done_ua)
                                                <= OFFSET_DONE_LIMIT_UA) * 100.0),
@@ -505,3 +513,173 @@ def write_draws(result, path):
             writer.writerow([index, int(code), int(code_kept), f"{trimmed:.4f}", f"{corrected:.4f}",
                              f"{untrimmed:.4f}", f"{offset:.4f}"])
     return path
+
+
+# Error budget in Ceq terms
+
+# ramp current that vthr was set for
+RAMP_UA = 30.0
+
+SIGMAS = 3.0
+
+# The model carries neither of these lines, so the totals take them at the
+# architecture's budget, already in Ceq terms.
+UNMODELLED_BUDGET_PCT = {
+    "release": 0.16,
+    "ramp_capacitance": 0.22,
+}
+
+
+# pct is the line's size, 3 sigma or the extreme. shift_pct is the signed move of Ceq
+# that the draws apply to every part, zero for a term drawn with zero mean.
+@dataclass(frozen=True)
+class BudgetTerm:
+    name: str
+    pct: float
+    random: bool
+    modelled: bool = True
+    shift_pct: float = 0.0
+
+
+def ctot_ratio(inputs):
+    # An error in the ramp's judgement of Ctot moves Ceq by Ctot/Ceq times as much
+    return (TARGET_PF + inputs.c2_pf) / TARGET_PF
+
+
+def judgement_pct(inputs, fraction):
+    return fraction * ctot_ratio(inputs) * 100.0
+
+
+def step_at_target_pf(ceq_map_pf):
+    # step between the two codes either side of 420 pF, or the nearer end's
+    values = np.asarray(ceq_map_pf, dtype=float)
+    upper = int(np.clip(np.searchsorted(values, TARGET_PF), 1, CODES - 1))
+    return float(values[upper] - values[upper - 1])
+
+
+def threshold_ctot_pf():
+    # the Ctot at which the design's ramp ends exactly on vthr
+    return RAMP_UA * RAMP_US / (VTHR_V - VRST_V)
+
+
+def centring_pct(step_pf):
+    # distance from 420 pF of the middle of the step that the threshold selects
+    middle_pf = threshold_ctot_pf() - C2_NOMINAL_PF - step_pf / 2.0
+    return (middle_pf / TARGET_PF - 1.0) * 100.0
+
+
+def c2_error_pct(c2_pf):
+    # The search sets Ctot, so Ceq absorbs C2's error one for one, in pF
+    return -(c2_pf - C2_NOMINAL_PF) / TARGET_PF * 100.0
+
+
+def mim_scale(inputs, mim):
+    return (1.0 + mim) / (1.0 + mim_corner(inputs))
+
+
+def nominal_code(inputs, mismatch, scale=1.0):
+    # search a part without mismatch or noise, as the draws search theirs
+    maps_pf = np.asarray(inputs.ceq_map_pf)[np.newaxis, :] * scale
+    c2_pf = np.array([inputs.c2_pf * scale])
+    current_ua = np.full((1, BITS), inputs.i_ramp_ua + residual_offset_ua(mismatch))
+    threshold_v = np.array([VTHR_V + inputs.comp_offset_mv * 1e-3])
+    return int(successive_approximation(maps_pf, c2_pf, current_ua, threshold_v,
+                                        inputs.g_out_us)[0])
+
+
+def c2_corrected_pct(inputs, mismatch, table, scale=1.0):
+    # add the step that the table makes from the code found
+    maps_pf = np.asarray(inputs.ceq_map_pf) * scale
+    code = nominal_code(inputs, mismatch, scale)
+    kept = int(apply_table(code, table))
+    return c2_error_pct(inputs.c2_pf * scale) + (maps_pf[kept] - maps_pf[code]) / TARGET_PF * 100.0
+
+
+def budget_terms(inputs, mismatch):
+    ctot_pf = TARGET_PF + inputs.c2_pf
+    step_pf = step_at_target_pf(inputs.ceq_map_pf)
+    swing_v = VTHR_V - VRST_V
+
+    # quantisation and C2, already in pF of Ceq
+    centring = centring_pct(step_pf)
+    c2 = c2_error_pct(inputs.c2_pf)
+    terms = [
+        BudgetTerm("quantisation", step_pf / 2.0 / TARGET_PF * 100.0 + abs(centring),
+                   random=False, shift_pct=centring),
+        BudgetTerm("c2", abs(c2), random=False, shift_pct=c2),
+    ]
+
+    # Errors of the ramp's judgement of Ctot, each signed as it moves Ceq. The draws
+    # apply the residual at its worse sign, so it shifts every part although the
+    # architecture counts it as random.
+    frozen_ua = frozen_noise_sigma_ua(inputs.frozen_noise_na, mismatch.frozen_noise_ratio)
+    judged = [
+        ("residual", residual_offset_ua(mismatch) / inputs.i_ramp_ua, True, True),
+        ("frozen", SIGMAS * frozen_ua / inputs.i_ramp_ua, True, False),
+        ("ramp_noise", SIGMAS * ramp_noise_rms_ua(inputs.in_vx_pa) / inputs.i_ramp_ua, True, False),
+        ("ramp_mismatch", SIGMAS * mismatch.ramp_mismatch_pct * 1e-2, True, False),
+        ("ramp_corner", inputs.i_ramp_ua / RAMP_UA - 1.0, False, True),
+        ("comp", SIGMAS * mismatch.comp_offset_mv * 1e-3 / swing_v, True, False),
+        ("comp_mean", -inputs.comp_offset_mv * 1e-3 / swing_v, False, True),
+        ("g_out", output_conductance(inputs.g_out_us, ctot_pf) - 1.0, False, True),
+    ]
+    for name, fraction, random, fixed in judged:
+        pct = judgement_pct(inputs, fraction)
+        terms.append(BudgetTerm(name, abs(pct), random, shift_pct=pct if fixed else 0.0))
+
+    terms += [BudgetTerm(name, pct, random=False, modelled=False)
+              for name, pct in UNMODELLED_BUDGET_PCT.items()]
+    return terms
+
+
+def budget_totals(terms):
+    random = math.sqrt(sum(term.pct ** 2 for term in terms if term.random))
+    systematic = sum(term.pct for term in terms if not term.random)
+    return random, systematic, random + systematic
+
+
+def mim_extreme_totals(inputs, mismatch, terms, table):
+    # Take the quantisation as uniform over one step and C2 at the kit's MIM extreme,
+    # on this corner's map moved to that extreme, and keep the worse extreme.
+    random, _, _ = budget_totals(terms)
+    rest = sum(term.pct for term in terms
+               if not term.random and term.name not in ("quantisation", "c2"))
+    worst_without, worst_with = 0.0, 0.0
+    for mim in (-MIM_EXTREME, MIM_EXTREME):
+        scale = mim_scale(inputs, mim)
+        step_pf = step_at_target_pf(np.asarray(inputs.ceq_map_pf) * scale)
+        uniform = SIGMAS * step_pf / math.sqrt(12.0) / TARGET_PF * 100.0
+        spread = math.hypot(random, uniform) + rest + abs(centring_pct(step_pf))
+        worst_without = max(worst_without,
+                            spread + abs(c2_error_pct(inputs.c2_pf * scale)))
+        worst_with = max(worst_with,
+                         spread + abs(c2_corrected_pct(inputs, mismatch, table, scale)))
+    return worst_without, worst_with
+
+
+def budget_figures(inputs, mismatch, table=None):
+    # The plain names keep the code that the C2 table makes of the code found, as the
+    # logic does; those named without_table take C2 as the architecture adds it.
+    table = check_table(correction_table(inputs) if table is None else table)
+    terms = budget_terms(inputs, mismatch)
+    figures = {f"term_{term.name}_pct": term.pct for term in terms if term.modelled}
+    figures["term_c2_without_table_pct"] = figures.pop("term_c2_pct")
+
+    extremes = [mim_scale(inputs, mim) for mim in (-MIM_EXTREME, MIM_EXTREME)]
+    figures["term_c2_pct"] = abs(c2_corrected_pct(inputs, mismatch, table))
+    figures["term_c2_extreme_without_table_pct"] = max(abs(c2_error_pct(inputs.c2_pf * scale))
+                                         for scale in extremes)
+    figures["term_c2_extreme_pct"] = max(
+        abs(c2_corrected_pct(inputs, mismatch, table, scale)) for scale in extremes)
+
+    random, systematic, total = budget_totals(terms)
+    figures["budget_shift_pct"] = sum(term.shift_pct for term in terms if term.modelled)
+    figures["budget_random_pct"] = random
+    figures["budget_systematic_pct"] = systematic
+    figures["budget_total_without_table_pct"] = total
+    figures["budget_total_pct"] = total - figures["term_c2_without_table_pct"] \
+        + figures["term_c2_pct"]
+    without, corrected = mim_extreme_totals(inputs, mismatch, terms, table)
+    figures["budget_mim_extreme_without_table_pct"] = without
+    figures["budget_mim_extreme_pct"] = corrected
+    return figures

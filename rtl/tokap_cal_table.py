@@ -87,10 +87,10 @@ def main():
     # Judge it with and without, corner by corner
     figures = judge(inputs, table, args.draws, args.seed, args.residual_na)
     for corner, values in figures.items():
-        print(f"{corner}: 3 sigma error {values['trim_err_3sigma_without_c2_pct']:.3f} -> "
-              f"{values['trim_err_3sigma_pct']:.3f}%, yield {values['yield_without_c2_pct']:.1f} -> "
+        print(f"{corner}: 3 sigma error {values['trim_err_3sigma_without_table_pct']:.3f} -> "
+              f"{values['trim_err_3sigma_pct']:.3f}%, yield {values['yield_without_table_pct']:.1f} -> "
               f"{values['yield_pct']:.1f}%, moved {values['c2_moved_pct']:.1f}% of parts", flush=True)
-    without = max(values["trim_err_3sigma_without_c2_pct"] for values in figures.values())
+    without = max(values["trim_err_3sigma_without_table_pct"] for values in figures.values())
     with_table = max(values["trim_err_3sigma_pct"] for values in figures.values())
     print(f"worst corner: {without:.3f} -> {with_table:.3f}")
 

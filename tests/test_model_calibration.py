@@ -181,7 +181,7 @@ def test_draws_are_seeded():
     second = yield_figures(run_draws(inputs, NO_MISMATCH, draws=200, seed=3))
     print(first)
     assert first == second
-    assert first["yield_without_c2_pct"] == 100.0
+    assert first["yield_without_table_pct"] == 100.0
 
     # 0.15 uA is less than half a sink step, so code 0 leaves all of it
     assert first["offset_done_3sigma_ua"] == pytest.approx(0.15)
@@ -320,9 +320,9 @@ def test_frozen_noise_in_the_search():
     noisy = yield_figures(run_draws(inputs, mismatch, draws=1000))
     quiet = yield_figures(run_draws(dataclasses.replace(inputs, frozen_noise_na=1e-6), mismatch,
                                     draws=1000))
-    print(f"3 sigma with frozen noise {noisy['trim_err_3sigma_without_c2_pct']:.2f}%, "
-          f"without {quiet['trim_err_3sigma_without_c2_pct']:.2f}%")
-    assert noisy["trim_err_3sigma_without_c2_pct"] > quiet["trim_err_3sigma_without_c2_pct"] + 0.5
+    print(f"3 sigma with frozen noise {noisy['trim_err_3sigma_without_table_pct']:.2f}%, "
+          f"without {quiet['trim_err_3sigma_without_table_pct']:.2f}%")
+    assert noisy["trim_err_3sigma_without_table_pct"] > quiet["trim_err_3sigma_without_table_pct"] + 0.5
 
 
 def test_common_table_lowers_the_worst_corner():
@@ -334,7 +334,7 @@ def test_common_table_lowers_the_worst_corner():
         figures[corner.corner] = yield_figures(result)
         print(corner.corner, {key: round(value, 3) for key, value in figures[corner.corner].items()
                               if key.startswith(("trim_err_3sigma", "yield"))})
-    without = max(values["trim_err_3sigma_without_c2_pct"] for values in figures.values())
+    without = max(values["trim_err_3sigma_without_table_pct"] for values in figures.values())
     with_table = max(values["trim_err_3sigma_pct"] for values in figures.values())
     assert with_table < without
-    assert figures["ss_cold"]["yield_pct"] >= figures["ss_cold"]["yield_without_c2_pct"]
+    assert figures["ss_cold"]["yield_pct"] >= figures["ss_cold"]["yield_without_table_pct"]

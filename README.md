@@ -93,7 +93,7 @@ layout/tokap_cmul.tcl reads circuits/tokap_cmul.spice and draws every device wit
 
 model/ holds the model in two parts. model/core.py gives the multiplied capacitor's admittance, Y(f) = jwC (1 + K(f)) / (1 + jwC/gmo) + jw c_t + g_out, with K(f) = k / (1 + jf/fp), and from it the series and parallel resistance, the filter's zero and pole with R and C2, and the density at vctrl of the current noise at vx. Its trim map is the design equation, k linear in the code between the two ends. model/calibration.py runs the five trials of the search on that map with the error terms of the error budget (ramp mismatch, comparator offset, the copier's residual and frozen noise, the noise integrated during the ramp, the output conductance, capacitor and factor mismatch) over 1,000 seeded parts, and rounds each part's offset to the nearest code of tokap_odac for the offset left once done.
 
-The model bench (`benches/model.py`, a command bench) simulates the blocks at each corner with decks in benches/model/: the core with its trim array at codes 0 and 31 (C, the capacitance at t, k at 10 kHz and its phase at 1 MHz, gmo, the output conductance), tokap_az's output switch, tokap_lf, the ramp current, the comparator's offset, tokap_odac's steps and the current noise at vx. It runs the aznoise bench's own deck for the frozen noise in the auto-zero state, the worst of codes 0, 16 and 31, and writes all these to model_params.json in its run folder. It then runs the impedance bench's own deck and compares the model's Ceq at 10 kHz with that fixture on transistors at codes 0, 16 and 31, with t at 0.8 V (model_agreement). The sigmas of the draws are in model/mismatch.toml, each with the mismatch run that gave it. The model keeps the code that tokap_cal makes of the code found, moved by one code where its C2 table undoes C2's share of the MIM corner, and prints the same figures without the table under names ending in _without_c2_, over the same parts. rtl/tokap_cal_table.py derives that table from the three corners' parameters and writes it into the logic and its testbench.
+The model bench (`benches/model.py`, a command bench) simulates the blocks at each corner with decks in benches/model/: the core with its trim array at codes 0 and 31 (C, the capacitance at t, k at 10 kHz and its phase at 1 MHz, gmo, the output conductance), tokap_az's output switch, tokap_lf, the ramp current, the comparator's offset, tokap_odac's steps and the current noise at vx. It runs the aznoise bench's own deck for the frozen noise in the auto-zero state, the worst of codes 0, 16 and 31, and writes all these to model_params.json in its run folder. It then runs the impedance bench's own deck and compares the model's Ceq at 10 kHz with that fixture on transistors at codes 0, 16 and 31, with t at 0.8 V (model_agreement). The sigmas of the draws are in model/mismatch.toml, each with the mismatch run that gave it. The model keeps the code that tokap_cal makes of the code found, moved by one code where its C2 table undoes C2's share of the MIM corner, and prints the same figures without the table under names ending in _without_table_, over the same parts. rtl/tokap_cal_table.py derives that table from the three corners' parameters and writes it into the logic and its testbench. The bench also prints each line of the error budget in Ceq terms from the same parameters and equations (term_ and budget_ figures, judged by no row), and the page "Error budget of the trimmed capacitance" sets them against the budget.
 
 ## Logic and flow
 
