@@ -191,7 +191,7 @@ save v(en) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vctrl) v(xtop.
 + v(xtop.vcm) v(xtop.steer) v(xtop.az) v(xtop.strobe) v(xtop.rst) v(xtop.hold)
 + v(l_ofs0) v(l_ofs1) v(l_ofs2) v(l_ofs3) v(l_ofs4) v(l_ofs5) v(xtop.vx) v(xtop.strobex)
 + i(vcore) i(vcal) i(vamr) i(vamcp) i(vamrn) i(vamrp)
-save v(iref) v(xtop.pbias) v(l_cal) v(clk) v(cmp) v(draw) v(frozen_on) v(vthr) v(xtop.rst) i(vamfrozen)
+save v(iref) v(xtop.pbias) v(l_cal) v(clk) v(cmp) v(xtop.nbias) v(draw) v(frozen_on) v(vthr) v(xtop.rst) i(vamfrozen)
 tran 200n 400u
 
 * write the calibration transient for the datasheet
@@ -321,6 +321,25 @@ while trial le 5
 end
 echo "a_release_first_na = $&a_release_first_na"
 echo "a_release_na = $&a_release_na"
+
+* vcm and nbias at the first trial's sample against the last's, and their drift over
+* the 100 ns before it
+meas tran t_az1 when v(xtop.az)=$&vhalf fall=1
+let t_az10 = t_az1 - 102n
+meas tran vcm_az1 find v(xtop.vcm) at=t_az1
+meas tran vcm_az5 find v(xtop.vcm) at=t_az5
+meas tran vcm_az10 find v(xtop.vcm) at=$&t_az10
+meas tran nbias_az1 find v(xtop.nbias) at=t_az1
+meas tran nbias_az5 find v(xtop.nbias) at=t_az5
+meas tran nbias_az10 find v(xtop.nbias) at=$&t_az10
+let vcm_first_mv = (vcm_az1 - vcm_az5)*1e3
+let nbias_first_mv = (nbias_az1 - nbias_az5)*1e3
+let vcm_slew_first_mv = (vcm_az1 - vcm_az10)*1e3
+let nbias_slew_first_mv = (nbias_az1 - nbias_az10)*1e3
+echo "vcm_first_mv = $&vcm_first_mv"
+echo "nbias_first_mv = $&nbias_first_mv"
+echo "vcm_slew_first_mv = $&vcm_slew_first_mv"
+echo "nbias_slew_first_mv = $&nbias_slew_first_mv"
 
 * cycles the logic counted in each step: en to the first copier sample, each sample to
 * its strobe, each strobe to the next sample, and en to done

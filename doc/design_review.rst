@@ -178,3 +178,33 @@ The first circuit was measured in its sign-off run and in the calibrate waveform
      - high
      - The layout groups each cascode and bias source with the branch that it serves and orders the groups on the spans of the most costly nets. The stage-3 p units and the pair were made smaller at the same W/L, and the hold switch uses lvt devices.
      - stability and impedance on the extracted core at every corner (phase_margin, series_resistance); the design note on the phase margin of the core.
+
+Review of the third revision
+----------------------------
+
+Once the core was drawn and every row measured with it, a reviewer with no part in the revision read the plan again and worked cases by hand. The findings below are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14: the sign-off does not fit 150 CPU minutes, and a .noise step breaks under KLU
+     - The 33 calibrate runs took about 193 CPU minutes with the clock's pulse count and KLU already in, and a .noise step for the frozen noise would force the whole transient off KLU.
+     - high
+     - The calibrate bench is a command bench of two decks: the .noise step on ngspice's own solver, then the transient on KLU. The logic takes a digital clock through the 260 quiet cycles of the trials, and the analog clock drives the kit's gate cell at the start, around each copier sample and strobe, and from the last strobe through the idle window. The bench checks every step's length in cycles and fails a run whose logic ran more than 50 ns ahead of the analog solver.
+     - .ci/run prints the CPU time of the sign-off (ci_time on the pending list while it is over 150 CPU minutes). The design note "Run time of the calibrate bench" gives the time points per segment before and after and the figures at tt against the tolerances.
+   * - 15: the frozen-noise line of 60 nA is out of reach within 40 us, and the C2 error is left in every part
+     - The pair alone freezes 62 nA, and 60 nA in all needs a copier loop that cannot settle a trial's offset in 8 cycles. Without the frozen noise the calibrated figure hides 1.2 to 2.1% of Ceq at 3 sigma.
+     - high
+     - Every calibrate run takes sigma_f from .noise in its own auto-zero state and injects one seeded draw a trial at vx, so ceq_calibrated carries the estimate. tokap_cal moves the code found by one code from a fixed C2 table, derived by the model from the trim maps at the three corners, before the offset search. Filters on nbias and vcm with a bypass at start lowered the frozen noise to 129 to 141 nA but left a's release at the first sample far beyond 30 nA, so they were reverted (design note "Noise frozen by the copier"). The frozen_noise row stays at 60 nA, missed and listed.
+     - calibrate (ceq_calibrated with the estimate in every sample, frozen_noise_na, code_found and code); the logic bench checks the code kept for all 32 codes found; the model bench prints its figures with and without the table (design note "Correction of C2 from the code found"); aznoise (frozen_noise).
+   * - 17: the error budget adds fractions of Ctot as if they were fractions of Ceq
+     - The search trims Ctot, about 460 pF, so an error of the ramp's judgement moves Ceq by 1.095 times as much, and the lines add to 3.84% rather than 3.6%.
+     - medium
+     - Every line of the budget is stated in Ceq terms.
+     - The model bench prints each line in Ceq terms (term_ and budget_ figures) from the equations of its draws, and the page "Error budget of the trimmed capacitance" sets them against the budget.
