@@ -504,13 +504,13 @@ def write_draws(result, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["draw", "code", "code_kept", "trimmed_err_pct", "trimmed_c2_err_pct",
-                         "untrimmed_err_pct", "offset_done_ua"])
+        writer.writerow(["draw", "code_found", "code_kept", "trimmed_err_pct",
+                         "trimmed_without_table_err_pct", "untrimmed_err_pct", "offset_done_ua"])
         kept = apply_table(result.code, result.table)
-        for index, row in enumerate(zip(result.code, kept, result.trimmed_pct, result.corrected_pct,
+        for index, row in enumerate(zip(result.code, kept, result.corrected_pct, result.trimmed_pct,
                                         result.untrimmed_pct, result.offset_done_ua)):
-            code, code_kept, trimmed, corrected, untrimmed, offset = row
-            writer.writerow([index, int(code), int(code_kept), f"{trimmed:.4f}", f"{corrected:.4f}",
+            code, code_kept, corrected, trimmed, untrimmed, offset = row
+            writer.writerow([index, int(code), int(code_kept), f"{corrected:.4f}", f"{trimmed:.4f}",
                              f"{untrimmed:.4f}", f"{offset:.4f}"])
     return path
 

@@ -200,7 +200,7 @@ def test_parameters_and_draw_file(tmp_path):
     path = write_draws(result, tmp_path / "draws.csv")
     lines = path.read_text().splitlines()
     print(f"{path.name}: {len(lines)} lines, first {lines[1]}")
-    assert lines[0] == ("draw,code,code_kept,trimmed_err_pct,trimmed_c2_err_pct,"
+    assert lines[0] == ("draw,code_found,code_kept,trimmed_err_pct,trimmed_without_table_err_pct,"
                         "untrimmed_err_pct,offset_done_ua")
     assert len(lines) == 51
 

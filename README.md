@@ -95,64 +95,76 @@ model/ holds the model in two parts. model/core.py gives the multiplied capacito
 
 The model bench (`benches/model.py`, a command bench) simulates the blocks at each corner with decks in benches/model/: the core with its trim array at codes 0 and 31 (C, the capacitance at t, k at 10 kHz and its phase at 1 MHz, gmo, the output conductance), tokap_az's output switch, tokap_lf, the ramp current, the comparator's offset, tokap_odac's steps and the current noise at vx. It runs the aznoise bench's own deck for the frozen noise in the auto-zero state, the worst of codes 0, 16 and 31, and writes all these to model_params.json in its run folder. It then runs the impedance bench's own deck and compares the model's Ceq at 10 kHz with that fixture on transistors at codes 0, 16 and 31, with t at 0.8 V (model_agreement). The sigmas of the draws are in model/mismatch.toml, each with the mismatch run that gave it. The model keeps the code that tokap_cal makes of the code found, moved by one code where its C2 table undoes C2's share of the MIM corner, and prints the same figures without the table under names ending in _without_table_, over the same parts. rtl/tokap_cal_table.py derives that table from the three corners' parameters and writes it into the logic and its testbench. The bench also prints each line of the error budget in Ceq terms from the same parameters and equations (term_ and budget_ figures, judged by no row), and the page "Error budget of the trimmed capacitance" sets them against the budget.
 
+## Calibrate bench
+
+The calibrate bench (`benches/calibrate.py`, a command bench) judges the whole circuit as a part would calibrate: the supply ramps, en rises, the logic in d_cosim searches through the kit's buffers and clock-gate cell, and Ceq is then measured at 10 kHz on the same sample with the code kept. It prints the code found and the code kept, the offset code, the calibration time, the idle currents, the copier's residual, a's release and the error of Ceq.
+
+ngspice's devices are silent in a transient, so the noise that the copier freezes at the end of each auto-zero would be missing from the calibrated figure. The bench therefore carries it as an estimate, and ceq_calibrated includes it in every sample and at every corner. Each run first takes sigma_f, the rms current frozen in the auto-zero state, by .noise at the copier's gate times the copier's gm at codes 0, 16 and 31 (benches/calibrate_noise.sp, the whole circuit with the same instances in the same order, so that the run's seed gives every device the same mismatch draw as in the transient), and keeps the largest as frozen_noise_na. The .noise step runs on ngspice's own solver, since KLU breaks .noise. The transient (benches/calibrate.sp, on KLU) then injects one gaussian draw of sigma_f a trial at vx, outside every cell. The draws come from the run's seed, each is held from before the copier's sample to the strobe, and the current flows only once t is free, since in the reconnect cycle it would flow into vrst. The bench prints each trial's current (frozen_draw_na) and the number of decisions that the draws moved.
+
+Through the 260 cycles of the trials in which no output of the logic moves, the logic takes a digital clock instead of the gate cell's output, which saves the time points that every analog clock edge costs. The analog clock drives the gate cell at the start, around each copier sample and each strobe, and from the last strobe through the idle window. A run fails if any step of the search took other than its count of cycles, or if the logic ran more than 50 ns ahead of the analog solver, which can give it a second edge. The design note "Run time of the calibrate bench" gives the arrangement and its figures against the analog clock throughout.
+
 ## Logic and flow
 
 rtl/tokap_cal.sv is checked by its self-checking testbench rtl/tokap_cal_tb.sv (`benches/logic.py`), which follows every step of every trial and of the offset search cycle by cycle for target codes and offsets across both ends of their ranges, en released before rst_n, en pulses and glitches shorter than a cycle, rst_n pulsed after done and en falling in each step, and by a reset test that fails on any unknown output. `flow/run.py` takes the logic through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/constraint.sdc), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners, a 10 MHz clock and a 5% derate, and times each corner alone on the routed design with its extracted parasitics.
 
 ## Results
 
-All figures below are from the clean-clone run of `bash .ci/run` on revision 6049452 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The transistor figures equal those of the earlier sign-off of 237fdaa. The model rows come from the model bench in the same run, and the logic's rows from its RTL and the stock flow. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
+All figures below are from the clean-clone run of `bash .ci/run` on revision da386d3 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The model rows come from the model bench in the same run, and the logic's rows from its RTL and the stock flow. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| Ceq error after calibration, typical (function_typical) | 4% | 0.48% (code 11, 422.0 pF) | met |
-| Ceq error after calibration, every corner (function_corners) | 4% | 0.96% at ss_cold | met |
-| Ceq error with mismatch (ceq_calibrated) | 4% | 2.48% (ss_cold sample 3); -2.48% to +2.41% over the 30 samples | met |
-| Ceq error with mismatch, stretch | 2% | 3 of 30 samples outside | printed |
-| Calibration time (calibration_time) | 40 us | 38.90 us | met |
-| Quiescent current (quiescent_current) | 250 uA | 158.9 uA at tt | met |
-| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.26 uA at ff_hot | met |
-| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 30.9 to 58.5, codes 0, 16 and 31 | met; the 50 nV/rtHz stretch is missed at ff_hot |
-| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 68.5 to 114.6 uV | met |
-| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.54 MOhm at ss_cold, code 31, t = 1.1 V | met |
-| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 901.2 Ohm at ff_hot, code 0 | met |
-| Phase margin, scaled output (phase_margin) | 50 deg min | 54.1 deg at ff_hot, code 31 | met |
-| Phase margin, sense output (phase_margin_follower) | 50 deg min | 97.9 deg | met |
-| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | met |
-| Model against transistors, Ceq at 10 kHz at codes 0, 16 and 31 (model_agreement) | 3% | 0.41% at ff_hot, code 16 | met |
-| Trimmed yield over 1,000 draws, model (model_trimmed_yield) | 99% | 100% at tt and ff_hot, 98.9% at ss_cold | printed (stretch) |
-| Routing and DRC violations of the logic (flow_violations) | 0 | 0 | met |
-| Setup slack, slow and fast (flow_setup_slow, flow_setup_fast) | 0 ns min | 48.50 ns and 49.46 ns | met |
-| Hold slack, slow and fast (flow_hold_slow, flow_hold_fast) | 0 ns min | 0.630 ns and 0.159 ns | met |
+The calibrated figures of da386d3 include the frozen-noise estimate that the calibrate bench draws in every trial (see "Calibrate bench" above), and the logic applies its C2 table. The column "Without the estimate" keeps the figures of the clean-clone run of 6049452, whose calibrate bench had no frozen-noise draws and whose logic had no C2 table.
+
+| Row | Limit | Result (da386d3) | Without the estimate (6049452) | Status |
+|---|---|---|---|---|
+| Ceq error after calibration, typical (function_typical) | 4% | 0.47% (code 11, 422.0 pF) | 0.48% (code 11) | met |
+| Ceq error after calibration, every corner (function_corners) | 4% | 0.96% at ss_cold (code 4 found, 5 kept) | 0.96% at ss_cold (code 4) | met |
+| Ceq error with mismatch (ceq_calibrated) | 4% | 2.00% (tt sample 1); -1.74% to +2.00% over the 30 samples | 2.48% (ss_cold sample 3); -2.48% to +2.41% | met |
+| Ceq error with mismatch, stretch | 2% | 1 of 30 samples outside (2.0001%) | 3 of 30 outside | printed |
+| Calibration time (calibration_time) | 40 us | 38.90 us | 38.90 us | met |
+| Quiescent current (quiescent_current) | 250 uA | 159.0 uA at tt | 158.9 uA | met |
+| Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.24 uA at ff_hot | 0.26 uA | met |
+| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 30.9 to 58.5, codes 0, 16 and 31 | | met; the 50 nV/rtHz stretch is missed at ff_hot |
+| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 68.5 to 114.6 uV | | met |
+| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.54 MOhm at ss_cold, code 31, t = 1.1 V | | met |
+| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 901.2 Ohm at ff_hot, code 0 | | met |
+| Phase margin, scaled output (phase_margin) | 50 deg min | 54.1 deg at ff_hot, code 31 | | met |
+| Phase margin, sense output (phase_margin_follower) | 50 deg min | 97.9 deg | | met |
+| Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
+| Model against transistors, Ceq at 10 kHz at codes 0, 16 and 31 (model_agreement) | 3% | 0.41% at ff_hot, code 16 | | met |
+| Trimmed yield over 1,000 draws, model (model_trimmed_yield) | 99% | 100% at every corner | 98.9% at ss_cold | met (stretch) |
+| Routing and DRC violations of the logic (flow_violations) | 0 | 0 | | met |
+| Setup slack, slow and fast (flow_setup_slow, flow_setup_fast) | 0 ns min | 46.15 ns and 48.79 ns | 48.50 ns and 49.46 ns | met |
+| Hold slack, slow and fast (flow_hold_slow, flow_hold_fast) | 0 ns min | 0.631 ns and 0.160 ns | 0.630 ns and 0.159 ns | met |
 
 The project's own rows hold the block budgets of the architecture:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | calibration_time_margin | 39 us | 38.90 us | met |
-| offset_after_done, the DC current into t once done | 0.5 uA | 0.68 uA (3 of 30 samples outside) | missed |
-| copier_residual and copier_residual_corners | 60 nA | 102.6 nA at tt, up to 142.1 nA at ff_hot | missed |
+| offset_after_done, the DC current into t once done | 0.5 uA | 0.61 uA (3 of 30 samples outside) | missed |
+| copier_residual and copier_residual_corners | 60 nA | 101.0 nA at tt, up to 147.2 nA at ff_hot | missed |
 | chain_offset_code0, 16 and 31 (sigma) | 2 uA | 2.30 to 3.53 uA at tt, 1.83 to 2.81 uA at ff_hot, up to 4.64 uA at ss_cold | missed |
 | chain_offset_systematic | ±1 uA | 0.70 uA at ss_cold | met |
 | follower_offset (sigma) | 4 mV | 1.70 mV | met |
 | factor_spread (sigma/mean) | 2% | 1.30% | met |
 | copier_phase_margin | 50 deg min | 88.3 deg | met |
-| frozen_noise, .noise estimate (cd4befc, signoff sim at tt) | 60 nA | 108.6 to 188.5 nA | missed |
+| frozen_noise, .noise estimate | 60 nA | 108.6 to 188.5 nA | missed |
 | copier_drain_level, vx while the copier tracks | 0.6 to 0.94 V | 0.73 to 0.81 V | met |
 | ramp_corner_error | 0.3% | 0.08% | met |
 | ramp_mismatch (sigma) | 0.2% | 0.090% | met |
 | comp_offset (sigma) | 0.45 mV | 0.368 mV | met |
 | comp_decision, comp_resolves | 50 ns, 1 | 22.0 ns, 1 | met |
 
-signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples, and the corners ended on codes 11 (tt), 4 (ss_cold) and 20 (ff_hot). The calibrate bench also prints the offset code, the class-A margin of the last stage (38.9% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (+46 nA at tt, +86 nA at ff_hot and -1.35 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.9 to 6.1 mV) and t just before and after the ramp stops (0.954 V and 0.938 V at tt). The model bench prints the model's trimmed error at the 99.73rd percentile (2.91% at tt, 4.33% at ss_cold, 2.70% at ff_hot, frozen noise included), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and the same figures with the C2 table; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
+Each calibrate run of da386d3 took its sigma_f from its own .noise step, 165.1 to 200.7 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions of a sample (17 decisions over the 33 runs). The search found codes 11, 4 and 21 at tt, ss_cold and ff_hot and kept 11, 5 and 20, and in the samples it found 2 to 5 at ss_cold and 19 to 21 at ff_hot. No run showed a time reversal of the logic, and every step took its count of cycles.
 
-Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of 6049452 took 28 minutes on 8 cores and 204 CPU minutes (spec group 1590 s, faults 80 s), which .ci/run prints at its end. That is over the 150 CPU minutes that CI on a 2-core machine allows, and ci_time stays on the pending list. Most of it is the 33 calibrate runs; the design note "Run time of the calibrate bench" gives what was tried.
+signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples. The calibrate bench also prints the offset code, the class-A margin of the last stage (37.7% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (largest at the first trial: +45 nA at tt, +85 nA at ff_hot and -1.36 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.1 to 6.1 mV) and t just before and after the ramp stops (0.956 V and 0.940 V at tt, with that run's draws). The model bench prints the model's trimmed error at the 99.73rd percentile with the C2 table (2.91% at tt, 2.70% at ss_cold, 2.67% at ff_hot, frozen noise included; 4.33% at ss_cold without the table), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and each line of the error budget in Ceq terms; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
+
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of da386d3 took 14 minutes on 8 cores and 99 CPU minutes, which .ci/run prints at its end, within the 150 CPU minutes that CI on a 2-core machine allows and the aim of 100 (204 CPU minutes on 6049452). The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper.
 
 ## Commands
 
 You need the `signoff` command (the project's sign-off tool, installed on the design machines; `signoff help`), ngspice 45 with d_cosim, Icarus Verilog with libvvp, Magic with the sky130A tech files, the stock OpenROAD flow with OpenROAD and Yosys under $FLOW_HOME, GNU make and Python 3 with numpy, scipy and pytest (matplotlib for the datasheet's plots). The kit is sky130A under $PDK_ROOT.
 
-Run the main job, the whole circuit calibrating from power-up at the typical corner with the extracted core, which prints the code found, Ceq at 10 kHz, the error and the calibration time (about 5 CPU minutes):
+Run the main job, the whole circuit calibrating from power-up at the typical corner with the extracted core, which prints the code found and the code kept, Ceq at 10 kHz, the error with the frozen-noise estimate and the calibration time (about 2 CPU minutes):
 
     make typical
 
@@ -171,7 +183,7 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 | circuits/ | one block a file, SPICE; tokap_trim.spice and tokap_odac.spice are written by their .py scripts |
 | layout/ | the Magic script that draws tokap_cmul, and the plot script |
 | rtl/ | tokap_cal.sv and its self-checking testbench |
-| benches/ | ngspice decks, the model bench and its decks in benches/model/, the logic bench, the impedance post script, the crossings script and the datasheet's plot script |
+| benches/ | ngspice decks, the calibrate bench with its .noise and transient decks, the model bench and its decks in benches/model/, the logic bench, the shared ngspice runner of the command benches, the impedance post script, the crossings script and the datasheet's plot script |
 | model/ | the Python model (core.py, calibration.py), its parameter loader, the mismatch sigmas, and the impedance extraction |
 | flow/ | config.mk, SDC and the script of the stock OpenROAD flow for tokap_cal |
 | signoff/ | tokap.toml, the locked tokap.limits.toml, tokap_cmul.toml for the drawn core, and pending |

@@ -43,21 +43,21 @@ The whole search takes 2 synchroniser cycles, 8 start cycles, five trials of 72 
 
 ![Calibration at the typical corner](datasheet_calibration.png)
 
-The plot shows the typical corner's run of the calibrate bench in the clean-clone sign-off of 6049452 (extracted core, every other block on its schematic): the five ramps from vrst, each steered away before t is judged, and done at 38.9 us after en. The search ends on code 11, 422.0 pF at 10 kHz.
+The plot shows the typical corner's run of the calibrate bench in the clean-clone sign-off of da386d3 (extracted core, every other block on its schematic), with that run's frozen-noise draws: the five ramps from vrst, each steered away before t is judged, and done at 38.9 us after en. The search finds and keeps code 11, 422.0 pF at 10 kHz.
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone run of `bash .ci/run` on revision 6049452 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. The frozen noise is the exception: its figures come from cd4befc, which holds cp isolated in the aznoise deck as calibration does and feeds the model from that deck, through `signoff sim signoff/tokap.toml aznoise --corner tt` (10 samples) and `signoff sim signoff/tokap.toml model` at each corner; every other model figure of those runs equals 6049452's. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout).
+Every figure below comes from the clean-clone run of `bash .ci/run` on revision da386d3 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. The calibrated figures include the noise that the copier freezes at each auto-zero, as an estimate: each run takes its rms from .noise in its own auto-zero state and injects one seeded draw a trial at vx. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout), except the histogram of the model's draws, which shows the error with the C2 table from `signoff sim signoff/tokap.toml model` at each corner on the next revision, whose figures equal those of da386d3 (only the columns of its draws file were renamed).
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Corner: process, supply, temperature, passives | | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C, high | ff, 1.89 V, 95 C, low | |
-| Ceq error at 10 kHz after calibration, nominal | 4% | 0.48% | 0.96% | 0.94% | calibrate, whole circuit |
-| Ceq error at 10 kHz after calibration, worst of 10 samples | 4% (stretch 2%) | 1.40% | 2.48% (2 over 2%) | 2.41% (1 over 2%) | calibrate, whole circuit |
+| Ceq error at 10 kHz after calibration, nominal | 4% | 0.47% | 0.96% | 0.94% | calibrate, whole circuit, frozen-noise estimate included |
+| Ceq error at 10 kHz after calibration, worst of 10 samples | 4% (stretch 2%) | 2.00% (1 over 2%) | 1.97% | 1.75% | calibrate, whole circuit, frozen-noise estimate included |
 | Ceq error before trim, middle code, over the samples | printed | +5.6 to +7.6% | +15.9 to +20.0% | -5.3 to -3.2% | calibrate |
 | Calibration time from en to done | 40 us | 38.90 us | 38.90 us | 38.90 us | calibrate |
-| Quiescent current once done | 250 uA at tt | 158.9 uA | | | calibrate |
-| Current of the calibration blocks once done | 1 uA | 0.09 uA | 0.08 uA | 0.26 uA | calibrate |
+| Quiescent current once done | 250 uA at tt | 159.0 uA | | | calibrate |
+| Current of the calibration blocks once done | 1 uA | 0.10 uA | 0.08 uA | 0.24 uA | calibrate |
 | Noise density at vctrl, 1 MHz | 80 nV/rtHz (stretch 50) | 41.8 to 44.1 | 30.9 to 32.5 | 55.4 to 58.5 (stretch missed) | noise, .noise estimate |
 | Integrated noise at vctrl, 100 kHz to 10 MHz | 300 uV | 83.1 to 88.4 uV | 68.5 to 72.1 uV | 105.3 to 114.6 uV | noise, .noise estimate |
 | Parallel resistance at 100 Hz, least | 1.5 MOhm min | 2.84 MOhm | 1.54 MOhm | 3.19 MOhm | impedance |
@@ -65,13 +65,13 @@ Every figure below comes from the clean-clone run of `bash .ci/run` on revision 
 | Phase margin through the scaled output, codes 0 and 31 | 50 deg min | 59.5 deg | 63.5 deg | 54.1 deg | stability |
 | Phase margin at the sense output | 50 deg min | 97.9 deg | 98.0 deg | 97.9 deg | stability |
 | Model against transistors, Ceq at 10 kHz | 3% | 0.03 to 0.23% | 0.05 to 0.06% | 0.02 to 0.41% | model bench |
-| Trimmed yield over 1,000 draws | 99% (stretch) | 100% | 98.9% | 100% | model |
+| Trimmed yield over 1,000 draws | 99% (stretch) | 100% | 100% | 100% | model |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Routing and DRC violations of the logic | 0 | 0 | | | stock OpenROAD flow |
-| Setup and hold slack of the logic, slow corner (ss, 1.60 V, 100 C) | 0 ns min | 48.50 ns, 0.630 ns | | | stock OpenROAD flow, 5% derate |
-| Setup and hold slack of the logic, fast corner (ff, 1.95 V, -40 C) | 0 ns min | 49.46 ns, 0.159 ns | | | stock OpenROAD flow, 5% derate |
+| Setup and hold slack of the logic, slow corner (ss, 1.60 V, 100 C) | 0 ns min | 46.15 ns, 0.631 ns | | | stock OpenROAD flow, 5% derate |
+| Setup and hold slack of the logic, fast corner (ff, 1.95 V, -40 C) | 0 ns min | 48.79 ns, 0.160 ns | | | stock OpenROAD flow, 5% derate |
 
-The calibrated figures do not contain the noise that the copier freezes at each auto-zero, because ngspice's devices are silent in a transient. That noise is 109 to 188 nA rms (aznoise, .noise estimate), and the model's draws below do carry it.
+ngspice's devices are silent in a transient, so the noise that the copier freezes at each auto-zero is added to the calibrated figures as an estimate. Each run's rms came from its own .noise step, 165 to 201 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions. Without the estimate and the C2 table (clean-clone run of 6049452) the worst samples read 1.40%, 2.48% and 2.41% at tt, ss_cold and ff_hot. The frozen noise itself stays over its own budget of 60 nA (108.6 to 188.5 nA at tt over the samples, aznoise).
 
 ## Trimmed yield
 
@@ -79,15 +79,15 @@ The trimmed yield comes from the model, not from transistors. The model bench ta
 
 | Model figure (1,000 draws) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Parts within 4% after calibration | 100% | 98.9% | 100% |
-| Trimmed error, 99.73rd percentile of its magnitude | 2.91% | 4.33% | 2.70% |
+| Parts within 4% after calibration, with the C2 table (without) | 100% (100%) | 100% (98.9%) | 100% (100%) |
+| Trimmed error, 99.73rd percentile of its magnitude, with the C2 table (without) | 2.91% (2.91%) | 2.70% (4.33%) | 2.67% (2.70%) |
 | Error before trim at the middle code | +3.9 to +9.3% | +13.3 to +23.0% | -6.7 to -2.4% |
-| Frozen noise used, rms a trial (cd4befc) | 179.4 nA | 186.7 nA | 175.2 nA |
-| Across the MIM corner's spread (sigma 4%), 99.73rd percentile, without and with the C2 table | 2.95% and 2.83% | 3.57% and 3.14% | 2.95% and 2.91% |
+| Frozen noise used, rms a trial | 179.4 nA | 186.7 nA | 175.2 nA |
+| Across the MIM corner's spread (sigma 4%), 99.73rd percentile, with the C2 table (without) | 2.83% (2.95%) | 3.14% (3.57%) | 2.79% (2.95%) |
 | Offset left at t once done, 99.73rd percentile | 0.19 uA | 1.24 uA | 0.21 uA |
 | Parts within 0.5 uA once done | 100% | 99.5% | 100% |
 
-At ss_cold the errors sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 11 of 1,000 parts. The C2 table moves the code found by one code outside codes 7 to 17. In these runs each corner was judged with its own table, which lowered the error across the MIM spread by 0.04 to 0.43 points in the model. tokap_cal applies one table at every corner, and the page "Correction of C2 from the code found" gives its figures. No transistor run has confirmed it yet. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
+Without the C2 table the errors at ss_cold sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 11 of 1,000 parts. tokap_cal moves the code found by one code outside codes 7 to 17, which takes the mean at ss_cold to -0.55% and every part within 4%. The page "Correction of C2 from the code found" gives the table and its figures. In the transistor runs of da386d3 the search found code 4 at ss_cold and 21 at ff_hot and kept 5 and 20, and the nominal errors read 0.96% and 0.94%. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
 
 ![Trimmed error over the model's draws](datasheet_trimmed_error.png)
 
@@ -125,4 +125,4 @@ The multiplier's sense node a and the mirror gates are high-impedance nodes: rou
 
 ## Open items
 
-The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (102.6 to 142.1 nA against 60 nA), the noise frozen by the copier (108.6 to 188.5 nA against 60 nA, cd4befc), and the DC current into t once done (0.68 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.
+The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (101.0 to 147.2 nA against 60 nA), the noise frozen by the copier (108.6 to 188.5 nA against 60 nA), and the DC current into t once done (0.61 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.

@@ -28,7 +28,7 @@ The measured column comes from the clean-clone sign-off of revision 237fdaa (`ba
 | Ramp capacitance against the capacitance at 10 kHz | ±0.22% | not modelled | not modelled | not modelled | not measured separately | |
 | Random lines, root of the squares | 1.67% | 2.13% | 2.22% | 2.07% | | |
 | Other lines, linear | 2.76% | 1.38% | 2.87% | 2.30% | | |
-| Total | 4.4% | 3.51% | 5.09% | 4.37% | calibrated error from -2.48% to +2.41% over the 30 samples | calibrate, ceq_calibrated (met) |
+| Total | 4.4% | 3.51% | 5.09% | 4.37% | calibrated error from -1.74% to +2.00% over the 30 samples, with the frozen-noise estimate and the C2 table (-2.48% to +2.41% in 237fdaa, without either) | calibrate, ceq_calibrated, clean-clone sign-off of da386d3 (met) |
 | Total with the C2 table | | 3.51% | 4.28% | 3.57% | | |
 | MIM extreme as a corner term and quantisation uniform, without and with the C2 table | 4.1%, 3.2% | 4.38%, 3.73% | 4.61%, 3.92% | 4.35%, 3.72% | | |
 
@@ -42,6 +42,6 @@ The model's quantisation line includes the threshold's centring error against ea
 
 ## Lines that miss their budget
 
-The quantisation, C2 at ss_cold (where the MIM sits at +12.7% in the model's parameters), the copier's residual, the frozen noise, the ramp noise, the output conductance and a's release current miss their budget in the measured figures or in the model. The residual and the release current are measured in runs that hold t or a in a state that the ramp does not see, so their sum overstates the error, which the whole-circuit runs measure directly. The frozen noise cannot be seen in these runs at all, since ngspice's devices are silent in a transient, so ceq_calibrated does not contain it. At 108.6 to 188.5 nA rms it adds about 0.4 to 0.7% rms of Ceq to each sample.
+The quantisation, C2 at ss_cold (where the MIM sits at +12.7% in the model's parameters), the copier's residual, the frozen noise, the ramp noise, the output conductance and a's release current miss their budget in the measured figures or in the model. The residual and the release current are measured in runs that hold t or a in a state that the ramp does not see, so their sum overstates the error, which the whole-circuit runs measure directly. ngspice's devices are silent in a transient, so the calibrate bench adds the frozen noise as an estimate: one seeded draw a trial at vx, of the rms that its own .noise step gives in the auto-zero state (165 to 201 nA over the 33 runs of da386d3). ceq_calibrated contains it in every sample, and at that level it adds about 0.4 to 0.7% rms of Ceq to each sample.
 
 The stretch of 2% is missed in 3 of the 30 samples (-2.48% and -2.02% at ss_cold samples 3 and 9, +2.41% at ff_hot sample 6).
