@@ -20,9 +20,10 @@ TRIALS = 5
 NOISE_MINUTES = 5
 TRANSIENT_MINUTES = 25
 
-# The Icarus shim reports a time reversal when the analog solver rejects a step past a
-# digital event; the logic stays at the later time, so an input that changed inside the
-# step would reach it late by up to that much.
+# The Icarus shim reports a time reversal when the analog solver redoes a step after the
+# logic has run past its start. The step's digital inputs are then replayed, and a replay
+# that reaches back past the clock's last fall, 50 ns before its rise, gives the logic a
+# second edge.
 REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$")
 REVERSAL_LIMIT_NS = 50
 

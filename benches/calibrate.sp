@@ -8,8 +8,8 @@ Tokap calibrate bench: whole circuit from a supply ramp to done, then Ceq at 10 
 * with the code found, then with codes 15 and 16 forced, for the untrimmed figure.
 * The devices are silent in a transient, so the noise that the copier freezes at the end
 * of each auto-zero is added as an estimate: one gaussian draw a trial, of sigma_f_na rms
-* (set by the bench's .noise step in the same state and sample), injected at vx from the
-* copier's sample to the strobe. The calibrated figures include it.
+* (set by the bench's .noise step in the same state and sample), held from the copier's
+* sample to the strobe and injected at vx while t is free. The calibrated figures include it.
 
 * supply ramp, with separate ammeters for the core and the calibration domain
 vsup sup 0 pwl(0 0 0.2u 0 1.2u {vdd})
