@@ -197,7 +197,7 @@ Once the core was drawn and every row measured with it, a reviewer with no part 
      - The 33 calibrate runs took about 193 CPU minutes with the clock's pulse count and KLU already in, and a .noise step for the frozen noise would force the whole transient off KLU.
      - high
      - The calibrate bench is a command bench of two decks: the .noise step on ngspice's own solver, then the transient on KLU. The logic takes a digital clock through the 260 quiet cycles of the trials, and the analog clock drives the kit's gate cell at the start, around each copier sample and strobe, and from the last strobe through the idle window. The bench checks every step's length in cycles and fails a run whose logic ran more than 50 ns ahead of the analog solver.
-     - .ci/run prints the CPU time of the sign-off: 99 CPU minutes and 14 minutes on 8 cores for the clean-clone run of da386d3, against 204 CPU minutes for that of 6049452. The design note "Run time of the calibrate bench" gives the time points per segment before and after and the figures at tt against the tolerances.
+     - .ci/run prints the CPU time of the sign-off: 99 and 104 CPU minutes, 14 minutes on 8 cores, for the clean-clone runs of da386d3 and d90edac, against 204 CPU minutes for that of 6049452. The design note "Run time of the calibrate bench" gives the time points per segment before and after and the figures at tt against the tolerances.
    * - 15: the frozen-noise line of 60 nA is out of reach within 40 us, and the C2 error is left in every part
      - The pair alone freezes 62 nA, and 60 nA in all needs a copier loop that cannot settle a trial's offset in 8 cycles. Without the frozen noise the calibrated figure hides 1.2 to 2.1% of Ceq at 3 sigma.
      - high

@@ -158,7 +158,7 @@ Each calibrate run of da386d3 took its sigma_f from its own .noise step, 165.1 t
 
 signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples. The calibrate bench also prints the offset code, the class-A margin of the last stage (37.7% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (largest at the first trial: +45 nA at tt, +85 nA at ff_hot and -1.36 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.1 to 6.1 mV) and t just before and after the ramp stops (0.956 V and 0.940 V at tt, with that run's draws). The model bench prints the model's trimmed error at the 99.73rd percentile with the C2 table (2.91% at tt, 2.70% at ss_cold, 2.67% at ff_hot, frozen noise included; 4.33% at ss_cold without the table), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and each line of the error budget in Ceq terms; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
 
-Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of da386d3 took 14 minutes on 8 cores and 99 CPU minutes, which .ci/run prints at its end, within the 150 CPU minutes that CI on a 2-core machine allows and the aim of 100 (204 CPU minutes on 6049452). The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper.
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of da386d3 took 14 minutes on 8 cores and 99 CPU minutes, which .ci/run prints at its end, and on d90edac, with the same figures, 14 minutes and 104 CPU minutes. Both are within the 150 CPU minutes that CI on a 2-core machine allows, and about at the aim of 100 (204 CPU minutes on 6049452). The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper.
 
 ## Commands
 

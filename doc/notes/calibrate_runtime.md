@@ -91,4 +91,4 @@ Time points of the whole deck at tt by segment, before (5dd1d43, `signoff sim si
 
 One calibrate run at tt now takes 120 CPU seconds (`/usr/bin/time` on `signoff sim ... --out build/seg_t`), of which the .noise step for the frozen-noise estimate takes 22 s, against 281 CPU seconds for the deck of 5dd1d43 under the same load. The offset search and the idle window now make a quarter of the transient's points, and both keep the analog clock: the search because tokap_ocomp decides every third cycle, and the idle window because the idle current must be read with the clock running into the gate cell.
 
-The clean-clone run of `bash .ci/run` on da386d3, with these calibrate runs and their .noise steps, took 99 CPU minutes and 14 minutes on 8 cores, against 204 CPU minutes and 28 minutes for that of 6049452, within the 150 CPU minutes of a 2-core machine and the aim of 100. No calibrate run of it showed a time reversal, and every step took its count of cycles.
+The clean-clone run of `bash .ci/run` on da386d3, with these calibrate runs and their .noise steps, took 99 CPU minutes and 14 minutes on 8 cores, against 204 CPU minutes and 28 minutes for that of 6049452, and the run on d90edac, with the same figures, took 104 CPU minutes. Both are within the 150 CPU minutes of a 2-core machine, and about at the aim of 100. No calibrate run of it showed a time reversal, and every step took its count of cycles.
