@@ -10,12 +10,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.runner import BENCHES, BenchError, by_code, compose, figures, run  # noqa: E402
+from benches.runner import BENCHES, BenchError, by_code, compose, figures, frozen_sigma, run  # noqa: E402
 
-NOISE_DECK = BENCHES / "calibrate_noise.sp"
+NOISE_DECK = BENCHES / "aznoise.sp"
 TRANSIENT_DECK = BENCHES / "calibrate.sp"
 LOGIC = ROOT / "build" / "rtl" / "tokap_cal"
-NOISE_CODES = (0, 16, 31)
 TRIALS = 5
 NOISE_MINUTES = 5
 TRANSIENT_MINUTES = 25
@@ -27,36 +26,15 @@ TRANSIENT_MINUTES = 25
 REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$")
 REVERSAL_LIMIT_NS = 50
 
-# copier drain level while it tracks, outside which its gm and noise mean nothing
-VX_AZ_RANGE_V = (0.6, 0.94)
-
 
 def progress(message):
     print(f"calibrate: {message}", file=sys.stderr, flush=True)
 
 
-def frozen_sigma(grouped):
-    # Take the largest frozen noise of the three trial codes, so that every trial's
-    # draw is scaled to the worst code it can be at
-    sigma = {}
-    for code in NOISE_CODES:
-        found = grouped.get(code, {})
-        for name in ("az_noise_na", "vx_az_v"):
-            if name not in found:
-                raise BenchError(f"the noise step printed no {name} at code {code}")
-        low, high = VX_AZ_RANGE_V
-        if not low <= found["vx_az_v"] <= high:
-            raise BenchError(f"vx sits at {found['vx_az_v']:.3f} V at code {code} in the noise step, "
-                             f"outside {low} to {high} V, so the copier is not tracking")
-        if found["az_noise_na"] <= 0:
-            raise BenchError(f"the noise step gave {found['az_noise_na']:.6g} nA at code {code}")
-        sigma[code] = found["az_noise_na"]
-    return max(sigma.values()), sigma
-
-
 def frozen_noise(folder, source=None):
     deck = compose(source or NOISE_DECK, folder)
-    sigma_f_na, per_code = frozen_sigma(by_code(figures(run(deck, folder, NOISE_MINUTES), deck.name)))
+    grouped = by_code(figures(run(deck, folder, NOISE_MINUTES), deck.name))
+    sigma_f_na, per_code = frozen_sigma(grouped, deck.name)
     for code, value in per_code.items():
         progress(f"frozen noise at code {code}: {value:.2f} nA")
     return sigma_f_na

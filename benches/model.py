@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.runner import BENCHES, BenchError, by_code, compose, figures, run  # noqa: E402
+from benches.runner import BENCHES, BenchError, by_code, compose, figures, frozen_sigma, run  # noqa: E402
 from model import calibration, core  # noqa: E402
 from model.impedance import SweepError, ceq_10khz_pf, read_sweep, rs_1mhz_ohm  # noqa: E402
 from model.parameters import load_parameters, write_parameters  # noqa: E402
@@ -20,9 +20,6 @@ LEVEL_MV = 800
 END_CODES = (0, 31)
 DRAWS = 1000
 SIMULATION_MINUTES = 5
-
-# copier drain level while it tracks, outside which its gm and noise mean nothing
-VX_AZ_RANGE_V = (0.6, 0.94)
 
 
 def progress(message):
@@ -75,17 +72,8 @@ def block_parameters(corner, folder):
     source = dict(zip((0, 1, 31), need(odac, "odac", ("it_s1_m0_ua", "it_s1_m1_ua", "it_s1_m31_ua"))))
     sink = dict(zip((0, 1, 31), need(odac, "odac", ("it_s0_m0_ua", "it_s0_m1_ua", "it_s0_m31_ua"))))
 
-    # Take the frozen noise from the aznoise bench's deck, with the copier checked
-    # to be in its loop, at every code that it runs
-    frozen = simulate("aznoise", folder, bench_deck("aznoise", folder))
-    frozen_na = []
-    for code in FIXTURE_CODES:
-        vx_az_v, noise_na = need(frozen, "aznoise", ("vx_az_v", "az_noise_na"), code)
-        low, high = VX_AZ_RANGE_V
-        if not low <= vx_az_v <= high:
-            raise BenchError(f"aznoise.sp: vx sits at {vx_az_v:.3f} V at code {code} while the copier "
-                             f"tracks, outside {low} to {high} V, so the copier is not in its loop")
-        frozen_na.append(noise_na)
+    # Take the frozen noise from the aznoise bench's deck, the worst of its codes
+    frozen_na, _ = frozen_sigma(simulate("aznoise", folder, bench_deck("aznoise", folder)))
 
     # Average the figures that the code leaves alone, and keep the worse end of
     # every loss and noise.
@@ -104,7 +92,7 @@ def block_parameters(corner, folder):
         "i_ramp_ua": i_ramp_ua,
         "comp_offset_mv": comp_offset_mv,
         "in_vx_pa": ends[noise_code]["in_vx_pa"],
-        "frozen_noise_na": max(frozen_na),
+        "frozen_noise_na": frozen_na,
         "odac_step_sink_ua": sink[0] - sink[1],
         "odac_step_source_ua": source[1] - source[0],
         "odac_full_sink_ua": sink[0] - sink[31],

@@ -9,6 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
+# copier drain level while it tracks, outside which its gm and noise mean nothing
+VX_AZ_RANGE_V = (0.6, 0.94)
+FROZEN_CODES = (0, 16, 31)
+
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 EMPTY = re.compile(r"^([a-z_][a-z0-9_]*) =$")
 FAILURE = re.compile(r"\berror\b|abort|singular|timestep too small|no such|failed|cannot|can't", re.IGNORECASE)
@@ -92,3 +96,22 @@ def by_code(found):
         else:
             grouped.setdefault(code, {})[key] = value
     return grouped
+
+
+def frozen_sigma(grouped, source="aznoise.sp"):
+    # Take the largest frozen noise of the trial codes, each with the copier checked to
+    # be in its loop, so that a trial's draw is scaled to the worst code it can be at
+    sigma = {}
+    low, high = VX_AZ_RANGE_V
+    for code in FROZEN_CODES:
+        found = grouped.get(code, {})
+        for name in ("az_noise_na", "vx_az_v"):
+            if name not in found:
+                raise BenchError(f"{source} printed no {name} at code {code}")
+        if not low <= found["vx_az_v"] <= high:
+            raise BenchError(f"{source}: vx sits at {found['vx_az_v']:.3f} V at code {code} while the "
+                             f"copier tracks, outside {low} to {high} V, so the copier is not tracking")
+        if found["az_noise_na"] <= 0:
+            raise BenchError(f"{source} gave {found['az_noise_na']:.6g} nA at code {code}")
+        sigma[code] = found["az_noise_na"]
+    return max(sigma.values()), sigma

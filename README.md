@@ -99,7 +99,7 @@ The model bench (`benches/model.py`, a command bench) simulates the blocks at ea
 
 The calibrate bench (`benches/calibrate.py`, a command bench) judges the whole circuit as a part would calibrate: the supply ramps, en rises, the logic in d_cosim searches through the kit's buffers and clock-gate cell, and Ceq is then measured at 10 kHz on the same sample with the code kept. It prints the code found and the code kept, the offset code, the calibration time, the idle currents, the copier's residual, a's release and the error of Ceq.
 
-ngspice's devices are silent in a transient, so the noise that the copier freezes at the end of each auto-zero would be missing from the calibrated figure. The bench therefore carries it as an estimate, and ceq_calibrated includes it in every sample and at every corner. Each run first takes sigma_f, the rms current frozen in the auto-zero state, by .noise at the copier's gate times the copier's gm at codes 0, 16 and 31 (benches/calibrate_noise.sp, the whole circuit with the same instances in the same order, so that the run's seed gives every device the same mismatch draw as in the transient), and keeps the largest as frozen_noise_na. The .noise step runs on ngspice's own solver, since KLU breaks .noise. The transient (benches/calibrate.sp, on KLU) then injects one gaussian draw of sigma_f a trial at vx, outside every cell. The draws come from the run's seed, each is held from before the copier's sample to the strobe, and the current flows only once t is free, since in the reconnect cycle it would flow into vrst. The bench prints each trial's current (frozen_draw_na) and the number of decisions that the draws moved (noise_moved_decisions). A noiseless figure of the same sample would take a second transient, so none is printed; where no decision moved, the code is the one that the noiseless run finds.
+ngspice's devices are silent in a transient, so the noise that the copier freezes at the end of each auto-zero would be missing from the calibrated figure. The bench therefore carries it as an estimate, and ceq_calibrated includes it in every sample and at every corner. Each run first takes sigma_f, the rms current frozen in the auto-zero state, by .noise at the copier's gate times the copier's gm at codes 0, 16 and 31 (the aznoise bench's own deck, benches/aznoise.sp, which holds the whole circuit with the same instances in the same order as the transient, so that the run's seed gives every device the same mismatch draw, and the frozen_noise row and the estimate measure the same sample), and keeps the largest as frozen_noise_na. The .noise step runs on ngspice's own solver, since KLU breaks .noise. The transient (benches/calibrate.sp, on KLU) then injects one gaussian draw of sigma_f a trial at vx, outside every cell. The draws come from the run's seed, each is held from before the copier's sample to the strobe, and the current flows only once t is free, since in the reconnect cycle it would flow into vrst. The bench prints each trial's current (frozen_draw_na) and the number of decisions that the draws moved (noise_moved_decisions). A noiseless figure of the same sample would take a second transient, so none is printed; where no decision moved, the code is the one that the noiseless run finds.
 
 Through the 260 cycles of the trials in which no output of the logic moves, the logic takes a digital clock instead of the gate cell's output, which saves the time points that every analog clock edge costs. The analog clock drives the gate cell at the start, around each copier sample and each strobe, and from the last strobe through the idle window. A run fails if any step of the search took other than its count of cycles, or if the logic ran more than 50 ns ahead of the analog solver, which can give it a second edge. The design note "Run time of the calibrate bench" gives the arrangement and its figures against the analog clock throughout.
 
@@ -183,7 +183,7 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 | circuits/ | one block a file, SPICE; tokap_trim.spice and tokap_odac.spice are written by their .py scripts |
 | layout/ | the Magic script that draws tokap_cmul, and the plot script |
 | rtl/ | tokap_cal.sv and its self-checking testbench |
-| benches/ | ngspice decks, the calibrate bench with its .noise and transient decks, the model bench and its decks in benches/model/, the logic bench, the shared ngspice runner of the command benches, the impedance post script, the crossings script and the datasheet's plot script |
+| benches/ | ngspice decks, the calibrate bench, the model bench and its decks in benches/model/, the logic bench, the shared ngspice runner of the command benches, the impedance post script, the crossings script and the datasheet's plot script |
 | model/ | the Python model (core.py, calibration.py), its parameter loader, the mismatch sigmas, and the impedance extraction |
 | flow/ | config.mk, SDC and the script of the stock OpenROAD flow for tokap_cal |
 | signoff/ | tokap.toml, the locked tokap.limits.toml, tokap_cmul.toml for the drawn core, and pending |
