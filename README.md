@@ -111,7 +111,7 @@ rtl/tokap_cal.sv is checked by its self-checking testbench rtl/tokap_cal_tb.sv (
 
 All figures below are from the clean-clone run of `bash .ci/run` on revision da386d3 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The model rows come from the model bench in the same run, and the logic's rows from its RTL and the stock flow. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
 
-The calibrated figures of da386d3 include the frozen-noise estimate that the calibrate bench draws in every trial (see "Calibrate bench" above), and the logic applies its C2 table. The column "Without the estimate" keeps the figures of the clean-clone run of 6049452, whose calibrate bench had no frozen-noise draws and whose logic had no C2 table.
+The calibrated figures of da386d3 include the frozen-noise estimate that the calibrate bench draws in every trial (see "Calibrate bench" above), and the logic applies its C2 table. The column "Without the estimate" keeps the figures of the clean-clone run of 6049452, whose calibrate bench had no frozen-noise draws and whose logic had no C2 table. Since 195d734 the aznoise deck holds the whole circuit, as the calibrate transient does, so the frozen_noise row and the model's figures below come from `signoff sim` runs of the aznoise and model benches on that revision; every calibrate figure is unchanged by it.
 
 | Row | Limit | Result (da386d3) | Without the estimate (6049452) | Status |
 |---|---|---|---|---|
@@ -147,7 +147,7 @@ The project's own rows hold the block budgets of the architecture:
 | follower_offset (sigma) | 4 mV | 1.70 mV | met |
 | factor_spread (sigma/mean) | 2% | 1.30% | met |
 | copier_phase_margin | 50 deg min | 88.3 deg | met |
-| frozen_noise, .noise estimate | 60 nA | 108.6 to 188.5 nA | missed |
+| frozen_noise, .noise estimate (195d734) | 60 nA | 109.1 to 189.0 nA | missed |
 | copier_drain_level, vx while the copier tracks | 0.6 to 0.94 V | 0.73 to 0.81 V | met |
 | ramp_corner_error | 0.3% | 0.08% | met |
 | ramp_mismatch (sigma) | 0.2% | 0.090% | met |
@@ -156,7 +156,7 @@ The project's own rows hold the block budgets of the architecture:
 
 Each calibrate run of da386d3 took its sigma_f from its own .noise step, 165.1 to 200.7 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions of a sample (17 decisions over the 33 runs). The search found codes 11, 4 and 21 at tt, ss_cold and ff_hot and kept 11, 5 and 20, and in the samples it found 2 to 5 at ss_cold and 19 to 21 at ff_hot. No run showed a time reversal of the logic, and every step took its count of cycles.
 
-signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples. The calibrate bench also prints the offset code, the class-A margin of the last stage (37.7% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (largest at the first trial: +45 nA at tt, +85 nA at ff_hot and -1.36 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.1 to 6.1 mV) and t just before and after the ramp stops (0.956 V and 0.940 V at tt, with that run's draws). The model bench prints the model's trimmed error at the 99.73rd percentile with the C2 table (2.91% at tt, 2.70% at ss_cold, 2.67% at ff_hot, frozen noise included; 4.33% at ss_cold without the table), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and each line of the error budget in Ceq terms; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
+signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples. The calibrate bench also prints the offset code, the class-A margin of the last stage (37.7% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (largest at the first trial: +45 nA at tt, +85 nA at ff_hot and -1.36 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.1 to 6.1 mV) and t just before and after the ramp stops (0.956 V and 0.940 V at tt, with that run's draws). The model bench prints the model's trimmed error at the 99.73rd percentile with the C2 table (2.91% at tt, 2.74% at ss_cold, 2.67% at ff_hot, frozen noise included; 4.35% at ss_cold without the table, 195d734), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and each line of the error budget in Ceq terms; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
 
 Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of da386d3 took 14 minutes on 8 cores and 99 CPU minutes, which .ci/run prints at its end, and on d90edac, with the same figures, 14 minutes and 104 CPU minutes. Both are within the 150 CPU minutes that CI on a 2-core machine allows, and about at the aim of 100 (204 CPU minutes on 6049452). The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper.
 

@@ -47,7 +47,7 @@ The plot shows the typical corner's run of the calibrate bench in the clean-clon
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone run of `bash .ci/run` on revision da386d3 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. The calibrated figures include the noise that the copier freezes at each auto-zero, as an estimate: each run takes its rms from .noise in its own auto-zero state and injects one seeded draw a trial at vx. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout), except the histogram of the model's draws, which shows the error with the C2 table from `signoff sim signoff/tokap.toml model` at each corner on the next revision, whose figures equal those of da386d3 (only the columns of its draws file were renamed).
+Every figure below comes from the clean-clone run of `bash .ci/run` on revision da386d3 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. The calibrated figures include the noise that the copier freezes at each auto-zero, as an estimate: each run takes its rms from .noise in its own auto-zero state and injects one seeded draw a trial at vx. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout), except the histogram of the model's draws, which shows the error with the C2 table from `signoff sim signoff/tokap.toml model` at each corner on 195d734, as do the model's figures.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -71,23 +71,23 @@ Every figure below comes from the clean-clone run of `bash .ci/run` on revision 
 | Setup and hold slack of the logic, slow corner (ss, 1.60 V, 100 C) | 0 ns min | 46.15 ns, 0.631 ns | | | stock OpenROAD flow, 5% derate |
 | Setup and hold slack of the logic, fast corner (ff, 1.95 V, -40 C) | 0 ns min | 48.79 ns, 0.160 ns | | | stock OpenROAD flow, 5% derate |
 
-ngspice's devices are silent in a transient, so the noise that the copier freezes at each auto-zero is added to the calibrated figures as an estimate. Each run's rms came from its own .noise step, 165 to 201 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions. Without the estimate and the C2 table (clean-clone run of 6049452) the worst samples read 1.40%, 2.48% and 2.41% at tt, ss_cold and ff_hot. The frozen noise itself stays over its own budget of 60 nA (108.6 to 188.5 nA at tt over the samples, aznoise).
+ngspice's devices are silent in a transient, so the noise that the copier freezes at each auto-zero is added to the calibrated figures as an estimate. Each run's rms came from its own .noise step, 165 to 201 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions. Without the estimate and the C2 table (clean-clone run of 6049452) the worst samples read 1.40%, 2.48% and 2.41% at tt, ss_cold and ff_hot. The frozen noise itself stays over its own budget of 60 nA (109.1 to 189.0 nA at tt over the samples, aznoise on 195d734).
 
 ## Trimmed yield
 
-The trimmed yield comes from the model, not from transistors. The model bench takes the model's parameters from block simulations at each corner in the same sign-off, runs the five trials of the search on the model's trim map for 1,000 seeded parts, and draws for each part its factor and capacitor mismatch, its ramp current mismatch, its comparator offset, and a fresh frozen-noise current and ramp noise in every trial, with the sigmas of model/mismatch.toml (mismatch runs of the offset, ramp, comp and aznoise benches). The copier's residual is applied at the worst corner's 142.1 nA against the ramp at every corner.
+The trimmed yield comes from the model, not from transistors. The model bench takes the model's parameters from block simulations at each corner (`signoff sim` on 195d734, where the aznoise deck holds the whole circuit; its frozen noise replaces that of da386d3), runs the five trials of the search on the model's trim map for 1,000 seeded parts, and draws for each part its factor and capacitor mismatch, its ramp current mismatch, its comparator offset, and a fresh frozen-noise current and ramp noise in every trial, with the sigmas of model/mismatch.toml (mismatch runs of the offset, ramp, comp and aznoise benches). The copier's residual is applied at the worst corner's 142.1 nA against the ramp at every corner.
 
 | Model figure (1,000 draws) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Parts within 4% after calibration, with the C2 table (without) | 100% (100%) | 100% (98.9%) | 100% (100%) |
-| Trimmed error, 99.73rd percentile of its magnitude, with the C2 table (without) | 2.91% (2.91%) | 2.70% (4.33%) | 2.67% (2.70%) |
+| Parts within 4% after calibration, with the C2 table (without) | 100% (100%) | 100% (98.8%) | 100% (100%) |
+| Trimmed error, 99.73rd percentile of its magnitude, with the C2 table (without) | 2.91% (2.91%) | 2.74% (4.35%) | 2.67% (2.70%) |
 | Error before trim at the middle code | +3.9 to +9.3% | +13.3 to +23.0% | -6.7 to -2.4% |
-| Frozen noise used, rms a trial | 179.4 nA | 186.7 nA | 175.2 nA |
+| Frozen noise used, rms a trial | 180.1 nA | 188.8 nA | 175.1 nA |
 | Across the MIM corner's spread (sigma 4%), 99.73rd percentile, with the C2 table (without) | 2.83% (2.95%) | 3.14% (3.57%) | 2.79% (2.95%) |
 | Offset left at t once done, 99.73rd percentile | 0.19 uA | 1.24 uA | 0.21 uA |
 | Parts within 0.5 uA once done | 100% | 99.5% | 100% |
 
-Without the C2 table the errors at ss_cold sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 11 of 1,000 parts. tokap_cal moves the code found by one code outside codes 7 to 17, which takes the mean at ss_cold to -0.55% and every part within 4%. The page "Correction of C2 from the code found" gives the table and its figures. In the transistor runs of da386d3 the search found code 4 at ss_cold and 21 at ff_hot and kept 5 and 20, and the nominal errors read 0.96% and 0.94%. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
+Without the C2 table the errors at ss_cold sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 12 of 1,000 parts. tokap_cal moves the code found by one code outside codes 7 to 17, which takes the mean at ss_cold to -0.55% and every part within 4%. The page "Correction of C2 from the code found" gives the table and its figures. In the transistor runs of da386d3 the search found code 4 at ss_cold and 21 at ff_hot and kept 5 and 20, and the nominal errors read 0.96% and 0.94%. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
 
 ![Trimmed error over the model's draws](datasheet_trimmed_error.png)
 
@@ -125,4 +125,4 @@ The multiplier's sense node a and the mirror gates are high-impedance nodes: rou
 
 ## Open items
 
-The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (101.0 to 147.2 nA against 60 nA), the noise frozen by the copier (108.6 to 188.5 nA against 60 nA), and the DC current into t once done (0.61 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.
+The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (101.0 to 147.2 nA against 60 nA), the noise frozen by the copier (109.1 to 189.0 nA against 60 nA), and the DC current into t once done (0.61 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.
