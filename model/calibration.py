@@ -383,19 +383,25 @@ def table_edges(table):
     return raise_last, lower_first
 
 
+def table_span(lines, path):
+    # line numbers of the two markers, each found exactly once
+    starts = [index for index, line in enumerate(lines) if line.strip() == TABLE_BEGIN]
+    ends = [index for index, line in enumerate(lines) if line.strip() == TABLE_END]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise TableError(f"{path}: no single C2 table between '{TABLE_BEGIN}' and '{TABLE_END}'")
+    return starts[0], ends[0]
+
+
 def read_logic_table(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: logic source not found")
     lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip() == TABLE_BEGIN]
-    ends = [index for index, line in enumerate(lines) if line.strip() == TABLE_END]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise TableError(f"{path}: no single C2 table between '{TABLE_BEGIN}' and '{TABLE_END}'")
+    start, end = table_span(lines, path)
 
     # read the case items or the two edges, each once
     kept, edges = {}, {}
-    for line in lines[starts[0] + 1:ends[0]]:
+    for line in lines[start + 1:end]:
         item, edge = TABLE_ITEM.match(line), TABLE_EDGE.match(line)
         if item:
             code = int(item.group(1))

@@ -44,11 +44,8 @@ def render(path, table):
 def rewrite(path, table):
     # Replace the lines between the markers and keep every other line
     lines = path.read_text().splitlines(keepends=True)
-    begin = [index for index, line in enumerate(lines) if line.strip() == calibration.TABLE_BEGIN]
-    end = [index for index, line in enumerate(lines) if line.strip() == calibration.TABLE_END]
-    if len(begin) != 1 or len(end) != 1 or end[0] < begin[0]:
-        raise calibration.TableError(f"{path}: no single C2 table between its markers")
-    path.write_text("".join(lines[:begin[0] + 1]) + render(path, table) + "".join(lines[end[0]:]))
+    begin, end = calibration.table_span(lines, path)
+    path.write_text("".join(lines[:begin + 1]) + render(path, table) + "".join(lines[end:]))
 
 
 def judge(inputs, table, draws, seed, residual_na=None):
