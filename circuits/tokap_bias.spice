@@ -39,9 +39,15 @@ xmn2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xmp3 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn3 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pcas, 2.5 uA out of a weak diode
-xmn4 pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmp4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pcas, out of a weak diode at a copy of the core's class-A current
+* The core's loads carry a tail's current less a bias reset's, which runs 50% higher at
+* -40 C than at 95 C, and the last stage's units need their Vdsat to grow with it. A
+* tail-like sink and a reset-like source, each three quarters of the core's, feed the
+* diode their difference, so pcas falls as the units' current rises and leaves them
+* saturated with t at 1.1 V and vdd at 1.71 V at either end of the temperature range.
+xmn4 pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=4 ad=0.916 as=0.916 pd=6.9 ps=6.9
+xmp4r pcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.7 l=6 ad=2.813 as=2.813 pd=19.98 ps=19.98
+xmp4 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vcm replica of the pair at its own current density: pair device over a tail-like drop
 * The drop is a long nfet in triode with its gate at vcm, not a diode: an lvt diode never

@@ -33,13 +33,22 @@ xcc6 tc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27.6
 xm1 d1 vcm s1 vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2 d2 a s2 vss sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* two tails, 6.5 uA each, long for matching
-xt1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=4 ad=1.247 as=1.247 pd=9.18 ps=9.18
-xt2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.3 l=4 ad=1.247 as=1.247 pd=9.18 ps=9.18
+* two tails, 7 uA each, long for matching
+* Each carries half of the Msd bias current on top of the pair's 6.5 uA.
+xt1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.63 l=4 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xt2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.63 l=4 ad=1.343 as=1.343 pd=9.84 ps=9.84
 
-* Msd in triode, about 10 kOhm between the sources: degeneration near 1.5
-xsd1 s1 vdd sm vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd2 sm vdd s2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Msd in triode, 9 to 13 kOhm between the sources
+* The gates sit one replica Vgs above sm, so the overdrive is set by the replica's
+* current and not by vdd. The replica is an lvt device, whose Vgs less the Msd threshold
+* grows faster with temperature than the square-root law alone. Msd then loses
+* resistance as it heats, against the pair's falling gm, and gmo falls by a quarter from
+* -40 to 95 C where it fell by 40% with the gates at vdd. The crossover at code 31 and
+* the series resistance at code 0 both follow gmo.
+xsd1 s1 gsd sm vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xsd2 sm gsd s2 vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xsdr gsd gsd sm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsdi gsd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.75 l=6 ad=0.798 as=0.798 pd=6.08 ps=6.08
 
 * bias reset at the pair's drains
 * Each source supplies 4.8 uA of the tail current, so the loads and every copy of them
@@ -147,8 +156,8 @@ xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 * The side-b half reaches vx through one more mirror than side a. Slowing it well below
 * crossover leaves the loop with a single path there, which is worth about 15 deg at
 * ff_hot; the series resistance at 1 MHz pays for it. The MIM is only 0.35 pF, because the
-* larger units on nb and p2 already slow side b, and 18 um sides put the series resistance
-* over 1 kOhm at ff, 95 C and 1.71 V.
+* larger units on nb and p2 already slow side b, and the series resistance is tightest at
+* ff, 95 C and 1.71 V.
 xcnb nb vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 .ends
