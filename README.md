@@ -54,11 +54,11 @@ The core with its base capacitor is drawn by layout/tokap_cmul.tcl from the kit'
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vddc | supply | calibration blocks and kit cells; joins vdd in the chip, kept apart so that their idle current can be measured |
-| iref | in | reference current, 10 uA into the pin |
+| iref | in | reference current, 10 uA into the pin, from an accurate reference, since Ceq after calibration follows it |
 | clk | in | 10 MHz clock |
 | rst_n | in | logic reset, active low |
 | en | in | high calibrates once and holds the code; low powers down and isolates the filter |
-| vrst | in | reset level of t, 0.60 V |
+| vrst | in | reset level of t, 0.60 V, from a low-impedance reference (see the datasheet's Integration section) |
 | vthr | in | comparator threshold, 0.937 V at every corner |
 | cp | inout | charge-pump pin, joined to vctrl once done |
 | vctrl | inout | filter node, to the VCO |

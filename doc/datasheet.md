@@ -14,7 +14,7 @@ The base capacitor C sits between the filter node t and the sense node a. A dege
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vddc | supply | calibration blocks and kit cells; join it to vdd in the chip |
-| iref | in | reference current, 10 uA into the pin |
+| iref | in | reference current, 10 uA into the pin, from an accurate reference: Ceq after calibration follows it one for one |
 | clk | in | 10 MHz clock |
 | rst_n | in | logic reset, active low |
 | en | in | high calibrates once and holds the code; low powers the IP down and isolates the filter |
@@ -117,7 +117,11 @@ The drawn core, tokap_cmul with its 15 pF base capacitor and the 10 pF Cc, takes
 
 ## Integration
 
-Feed iref from the PLL's bias generator and vrst and vthr from a resistive divider or a reference buffer that holds them within a millivolt while the comparator strobes. The threshold is one value at every corner. The clock can be the PLL's reference divided to 10 MHz. Keep en low until the supply, iref and the clock are stable, and expect done 38.9 us after en rises. Until then the VCO sees the filter isolated from the charge pump, so start the PLL's frequency acquisition after done. A new calibration, for example after a large temperature step, is a low pulse on en.
+Keep en low until the supply, iref and the clock are stable, and expect done 38.9 us after en rises. Until then the VCO sees the filter isolated from the charge pump, so start the PLL's frequency acquisition after done. A new calibration, for example after a large temperature step, is a low pulse on en.
+
+The ramp is three times iref, and the search sets Ctot = Iramp T / (vthr - vrst + LSB/2), so the capacitance that calibration leaves is proportional to iref and to the clock period and inversely proportional to vthr - vrst. One millivolt of vthr - vrst is about 0.3% of Ceq. Feed iref from an accurate reference current and run the clock at 10 MHz (the PLL's reference divided down serves), and take vrst and vthr from fixed references, not from the supply, with their errors together well inside the specification's 4%. An untrimmed bias current, or levels taken as fractions of a supply that may lie anywhere from 1.71 to 1.89 V, can use up the whole 4% on their own. The threshold is one value at every corner.
+
+vrst must come from a low-impedance source that absorbs the reset of t in every trial, such as a reference buffer decoupled at the pin. Each reset returns the charge of t, about 460 pF times the 0.34 V of the ramp, into vrst, and vrst must have settled before the copier's auto-zero, because a and t are still moving when the copier samples and it freezes that transient as the chain's offset. A resistive divider of 1 kOhm or more fails the calibration, with or without decoupling at the pin. The figures of this datasheet are for the source of the calibrate bench, 20 Ohm with 1 nF at the pin. vthr can come from a resistive divider on a fixed reference or from a reference buffer, either of which holds it within a millivolt while the comparator strobes.
 
 The charge pump must supply the DC current that is left at t once done, up to 0.5 uA by the design's own budget (see the open items below), as a static phase offset. The impedance holds its figures for t from 0.5 to 1.1 V, where they are judged; keep the VCO's control range inside that span.
 
