@@ -17,12 +17,23 @@ COMMAND = "make crossings"
 
 BENCHES = ["ramp", "comp", "lf", "impedance", "stability", "noise"]
 
-# Name, corner, supply override, description
+# Each process corner with the passives of its locked corner, at both ends of supply
+# and temperature
+PROCESSES = [("tt", "tt", "res and cap nominal"), ("ss", "ss_cold", "res and cap high"),
+             ("ff", "ff_hot", "res and cap low")]
+TEMPERATURES = [("cold", -40), ("hot", 95)]
+SUPPLIES = [("low", 1.71), ("high", 1.89)]
+
+# Name, corner, overrides, description
 CROSSINGS = [
-    ("slow_cold", "ss_cold", None, "ss, -40 C, 1.71 V, res and cap high"),
-    ("fast_hot_low", "ff_hot", "vdd=1.71", "ff, 95 C, 1.71 V, res and cap low"),
-    ("ff_passives_high", "ff_rc_high", None, "ff, 95 C, 1.89 V, res and cap high"),
-    ("ss_passives_low", "ss_rc_low", None, "ss, -40 C, 1.71 V, res and cap low"),
+    (f"{process}_{temp_name}_{vdd_name}", corner, [f"temp={temp}", f"vdd={vdd}"],
+     f"{process}, {temp} C, {vdd} V, {passives}")
+    for process, corner, passives in PROCESSES
+    for temp_name, temp in TEMPERATURES
+    for vdd_name, vdd in SUPPLIES
+] + [
+    ("ff_passives_high", "ff_rc_high", [], "ff, 95 C, 1.89 V, res and cap high"),
+    ("ss_passives_low", "ss_rc_low", [], "ss, -40 C, 1.71 V, res and cap low"),
 ]
 
 # The locked corners pair ss with high passives and ff with low ones, and
@@ -77,8 +88,8 @@ def run_one(bench, crossing, corner, at):
     out = WORK / f"{bench}_{crossing}"
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench, "--corner", corner,
                "--out", str(out.relative_to(ROOT)), "--samples", "0", "-j", "1"]
-    if at:
-        command += ["--at", at]
+    for setting in at:
+        command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (WORK / f"{bench}_{crossing}.log").write_text(text)
@@ -120,7 +131,9 @@ def main():
     # Write the configuration with the extra corners
     # Rows over mismatch samples are left out, since each crossing runs once.
     write_config()
-    skip = rows_of(["samples", "statistic"])
+    # Rows swept over supply and temperature repeat a plain row at each point, so they
+    # are left out as well.
+    skip = rows_of(["samples", "statistic", "at"])
     stretch = rows_of(["stretch"])
 
     # Run every bench at every crossing, two at a time
@@ -143,19 +156,24 @@ def main():
         "",
         "The corners of the specification pair slow transistors with cold, high passives",
         "and low supply, and fast transistors with hot, low passives and high supply. The",
-        "crossings below take each block's shortest bench once to the other combinations",
-        "that the specification's ranges allow. They are run outside CI: from the",
-        "project's root, `make crossings` runs 24 simulations, two at a time, in about",
-        "five minutes and rewrites this page.",
+        "crossings below take each block's shortest bench once to every combination of",
+        "tt, ss and ff transistors with both ends of the supply and temperature ranges,",
+        "the passives following the transistors as in the locked corners, and to the two",
+        "pairings of passives against transistors. They are run outside CI: from the",
+        f"project's root, `make crossings` runs {len(CROSSINGS) * len(args.benches)} simulations, "
+        f"{args.j} at a time, and rewrites this page.",
         "",
         "| Crossing | Process, temperature, supply, passives | Corner used |",
         "|---|---|---|",
     ]
     for name, corner, at, text in CROSSINGS:
-        lines.append(f"| {name} | {text} | {corner}{' with ' + at if at else ''} |")
+        lines.append(f"| {name} | {text} | {corner}{' with ' + ', '.join(at) if at else ''} |")
     lines += [
         "",
-        "slow_cold is the ss_cold corner of the specification itself. The crossings",
+        "ss_cold_low and ff_hot_high are the ss_cold and ff_hot corners of the specification",
+        "itself. The supply and temperature crossings are also judged in CI, by the rows",
+        "phase_margin_crossings, series_resistance_crossings and parallel_resistance_crossings",
+        "of the stability and impedance benches. The crossings",
         "ff_passives_high and ss_passives_low are corners of a configuration",
         "that includes signoff/tokap.toml and adds them, because the locked corners fix",
         "the passives of each process and `signoff sim --at` sets only supply and",

@@ -122,9 +122,9 @@ xn3cas g3n ncas n3c vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.
 xp3cas g3p pcas p3c vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * stage 3 fixed part, 6.8 units against 3: k3 = 2.27, and the trim adds up to 1.32
-* The map is centred on the codes that the corners need (6.7 at ss_cold, 14.9 at tt and
-* 24.5 at ff_hot, from Ceq at 10 kHz), not on 420 pF at tt, because C2's corner moves
-* C1's target the other way. The p cascode is at L = 2 um, since the lvt pfet's output
+* The fixed part puts the codes for 420 pF at 10 kHz near 4 at ss_cold, 11.5 at tt and
+* 19.6 at ff_hot, and not on the middle code at tt, because C2's corner moves C1's
+* target the other way. The p cascode is at L = 2 um, since the lvt pfet's output
 * conductance sets the parallel resistance.
 xs3p1 s3p g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xs3p2 s3p g3p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1.25 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -208,3 +208,28 @@ Once the core was drawn and every row measured with it, a reviewer with no part 
      - medium
      - Every line of the budget is stated in Ceq terms.
      - The model bench prints each line in Ceq terms (term_ and budget_ figures) from the equations of its draws, and the page "Error budget of the trimmed capacitance" sets them against the budget.
+
+Crossings of supply and temperature
+-----------------------------------
+
+The rows of the core judged at every crossing of the three corners with both ends of supply and temperature found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - gmo followed supply and temperature
+     - 44.2 deg at ff, -40 C, 1.89 V, code 31; 1041 Ohm at ss, 95 C, 1.71 V, code 0.
+     - high
+     - Msd gates from an lvt replica diode on the pair's midpoint.
+     - phase_margin_crossings, series_resistance_crossings.
+   * - pcas left the output p units at their Vdsat when cold
+     - 1.25 MOhm at ff, -40 C, 1.71 V, code 31, t = 1.1 V.
+     - high
+     - The pcas diode takes a copy of the core's class-A current.
+     - parallel_resistance_crossings.

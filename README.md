@@ -2,7 +2,7 @@
 
 Tokap is a self-calibrating multiplied capacitor for the type-II loop filter of a SKY130 clock-synthesis PLL. It presents 420 pF from a 15 pF cap_mim_m3_1 base capacitor through a current-mode multiplier with exponential current scaling (factor 1 + k1 k2 k3 = 28), and a successive-approximation search trims it at power-up. The filter around it is the usual one: the multiplied capacitor C1 in series with a 4 kOhm res_high_po, both shunted by a 40 pF MIM C2, with the zero at 95 kHz and the pole at 1.09 MHz. You use it where a plain 420 pF MIM array would take most of a lane's analog area.
 
-The multiplier senses the current of the base capacitor with a degenerated nfet_01v8 pair in unity-gain feedback (the sense output vo, joined to the capacitor's lower plate a) and copies it 27 times through three cascaded, cascoded mirror stages of ratio 3 into the filter node t. Long pfet sources at the pair's drains take most of the tail current, so the loads, the sense output and the first stage carry only 1.7 uA and the chain's offset current stays small. A 5-bit binary trim array in parallel with the last stage sets k3, and the map is centred on the codes that the corners need. A current copier cancels the chain's offset during every trial, and a 5-bit sign-and-magnitude current DAC (tokap_odac), set by a search of its own after the last trial, keeps it cancelled once calibration is done.
+The multiplier senses the current of the base capacitor with a degenerated nfet_01v8 pair in unity-gain feedback (the sense output vo, joined to the capacitor's lower plate a) and copies it 27 times through three cascaded, cascoded mirror stages of ratio 3 into the filter node t. The triode Msd devices take their gates from a replica diode on the pair's midpoint, so the pair's transconductance, and with it the series resistance and the scaled loop's crossover, follows neither the supply nor much of the temperature. Long pfet sources at the pair's drains take most of the tail current, so the loads, the sense output and the first stage carry only 1.7 uA and the chain's offset current stays small. A 5-bit binary trim array in parallel with the last stage sets k3, and the map is centred on the codes that the corners need. A current copier cancels the chain's offset during every trial, and a 5-bit sign-and-magnitude current DAC (tokap_odac), set by a search of its own after the last trial, keeps it cancelled once calibration is done.
 
 A Python model of the multiplier and its calibration, whose parameters come from block simulations at each corner, gives the trimmed yield over 1,000 parts, and the calibration logic goes through the kit's stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for integrating Tokap.
 
@@ -41,7 +41,7 @@ The core with its base capacitor is drawn by layout/tokap_cmul.tcl from the kit'
 | tokap_az | switch from vx to vok and the current copier that cancels the chain's offset during each trial |
 | tokap_odac | sign-and-magnitude current DAC at vx that keeps the offset cancelled once done; written by tokap_odac.py |
 | tokap_ocomp | StrongARM comparator that judges vx against vthr for the offset search, with a clear switch on vx |
-| tokap_bias | cascode bias from iref, vcm from a replica of the pair, a follower for vhold, the ramp's reference, power-down |
+| tokap_bias | cascode bias from iref, pcas from a copy of the core's class-A current, vcm from a replica of the pair, a follower for vhold, the ramp's reference, power-down |
 | tokap_ramp | 30 uA pfet source from a three-device copy of the reference, steered into t during the ramp, off once done |
 | tokap_comp | StrongARM comparator with sampled inputs and an SR latch, no static current with its clock low |
 | tokap_lf | R, C2, the isolation switch from cp and the reset switch to vrst |
@@ -109,24 +109,27 @@ rtl/tokap_cal.sv is checked by its self-checking testbench rtl/tokap_cal_tb.sv (
 
 ## Results
 
-All figures below are from the clean-clone run of `bash .ci/run` on revision da386d3 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The model rows come from the model bench in the same run, and the logic's rows from its RTL and the stock flow. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot.
+All figures below are from `signoff run signoff/tokap.toml` on a clean clone of revision 51314c9, with tokap_cmul extracted from its layout and every other block on its schematic (signoff's own table calls such runs "on the schematic", because not every block is drawn). The model rows come from the model bench in the same run, and the logic's rows from its RTL and the stock flow. Where a row covers several corners, codes or mismatch samples, the worst value is given; mismatch rows use 10 samples at each of tt, ss_cold and ff_hot. The rows with "crossings" in their names judge the stability and impedance benches at every crossing of the three corners with -40 and 95 C and 1.71 and 1.89 V.
 
-The calibrated figures of da386d3 include the frozen-noise estimate that the calibrate bench draws in every trial (see "Calibrate bench" above), and the logic applies its C2 table. The column "Without the estimate" keeps the figures of the clean-clone run of 6049452, whose calibrate bench had no frozen-noise draws and whose logic had no C2 table. Since 195d734 the aznoise deck holds the whole circuit, as the calibrate transient does, so the frozen_noise row and the model's figures below come from `signoff sim` runs of the aznoise and model benches on that revision; every calibrate figure is unchanged by it.
+The calibrated figures include the frozen-noise estimate that the calibrate bench draws in every trial (see "Calibrate bench" above), and the logic applies its C2 table. The column "Without the estimate" keeps the figures of the clean-clone run of 6049452, whose calibrate bench had no frozen-noise draws and whose logic had no C2 table, and whose core still had the Msd gates at vdd and pcas from a fixed current.
 
-| Row | Limit | Result (da386d3) | Without the estimate (6049452) | Status |
+| Row | Limit | Result (51314c9) | Without the estimate (6049452) | Status |
 |---|---|---|---|---|
-| Ceq error after calibration, typical (function_typical) | 4% | 0.47% (code 11, 422.0 pF) | 0.48% (code 11) | met |
-| Ceq error after calibration, every corner (function_corners) | 4% | 0.96% at ss_cold (code 4 found, 5 kept) | 0.96% at ss_cold (code 4) | met |
-| Ceq error with mismatch (ceq_calibrated) | 4% | 2.00% (tt sample 1); -1.74% to +2.00% over the 30 samples | 2.48% (ss_cold sample 3); -2.48% to +2.41% | met |
-| Ceq error with mismatch, stretch | 2% | 1 of 30 samples outside (2.0001%) | 3 of 30 outside | printed |
+| Ceq error after calibration, typical (function_typical) | 4% | 0.67% (code 11, 422.8 pF) | 0.48% (code 11) | met |
+| Ceq error after calibration, every corner (function_corners) | 4% | 1.01% at ff_hot (code 21 found, 20 kept) | 0.96% at ss_cold (code 4) | met |
+| Ceq error with mismatch (ceq_calibrated) | 4% | 2.10% (tt sample 2); -1.61% to +2.10% over the 30 samples | 2.48% (ss_cold sample 3); -2.48% to +2.41% | met |
+| Ceq error with mismatch, stretch | 2% | 1 of 30 samples outside (2.10%) | 3 of 30 outside | printed |
 | Calibration time (calibration_time) | 40 us | 38.90 us | 38.90 us | met |
-| Quiescent current (quiescent_current) | 250 uA | 159.0 uA at tt | 158.9 uA | met |
+| Quiescent current (quiescent_current) | 250 uA | 163.7 uA at tt | 158.9 uA | met |
 | Idle current of the calibration blocks (calibration_idle_current) | 1 uA | 0.24 uA at ff_hot | 0.26 uA | met |
-| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 30.9 to 58.5, codes 0, 16 and 31 | | met; the 50 nV/rtHz stretch is missed at ff_hot |
-| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 68.5 to 114.6 uV | | met |
-| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.54 MOhm at ss_cold, code 31, t = 1.1 V | | met |
-| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 901.2 Ohm at ff_hot, code 0 | | met |
-| Phase margin, scaled output (phase_margin) | 50 deg min | 54.1 deg at ff_hot, code 31 | | met |
+| Noise density at 1 MHz (noise_1mhz) | 80 nV/rtHz | 31.2 to 59.3, codes 0, 16 and 31 | | met; the 50 nV/rtHz stretch is missed at ff_hot |
+| Integrated noise, 100 kHz to 10 MHz (noise_integrated) | 300 uV | 69.4 to 117.2 uV | | met |
+| Parallel resistance at 100 Hz (parallel_resistance) | 1.5 MOhm min | 1.96 MOhm at ss_cold, code 31, t = 1.1 V | | met |
+| Parallel resistance at every crossing (parallel_resistance_crossings) | 1.5 MOhm min | 1.74 MOhm at ff, -40 C, 1.71 V, code 31, t = 1.1 V | | met |
+| Series resistance at 1 MHz (series_resistance) | 1 kOhm | 928.9 Ohm at ff_hot, code 0 | | met |
+| Series resistance at every crossing (series_resistance_crossings) | 1 kOhm | 946.9 Ohm at ff, 95 C, 1.71 V, code 0 | | met |
+| Phase margin, scaled output (phase_margin) | 50 deg min | 55.5 deg at ff_hot, code 31 | | met |
+| Phase margin at every crossing (phase_margin_crossings) | 50 deg min | 55.5 deg at ff, 95 C, 1.89 V (ff_hot itself), code 31; 57.6 deg at ff, -40 C, 1.89 V | | met |
 | Phase margin, sense output (phase_margin_follower) | 50 deg min | 97.9 deg | | met |
 | Logic bench failures and unknown outputs after reset | 0 | 0 and 0 | | met |
 | Model against transistors, Ceq at 10 kHz at codes 0, 16 and 31 (model_agreement) | 3% | 0.41% at ff_hot, code 16 | | met |
@@ -140,25 +143,29 @@ The project's own rows hold the block budgets of the architecture:
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | calibration_time_margin | 39 us | 38.90 us | met |
-| offset_after_done, the DC current into t once done | 0.5 uA | 0.61 uA (3 of 30 samples outside) | missed |
-| copier_residual and copier_residual_corners | 60 nA | 101.0 nA at tt, up to 147.2 nA at ff_hot | missed |
-| chain_offset_code0, 16 and 31 (sigma) | 2 uA | 2.30 to 3.53 uA at tt, 1.83 to 2.81 uA at ff_hot, up to 4.64 uA at ss_cold | missed |
-| chain_offset_systematic | ±1 uA | 0.70 uA at ss_cold | met |
-| follower_offset (sigma) | 4 mV | 1.70 mV | met |
-| factor_spread (sigma/mean) | 2% | 1.30% | met |
-| copier_phase_margin | 50 deg min | 88.3 deg | met |
-| frozen_noise, .noise estimate (195d734) | 60 nA | 109.1 to 189.0 nA | missed |
-| copier_drain_level, vx while the copier tracks | 0.6 to 0.94 V | 0.73 to 0.81 V | met |
+| offset_after_done, the DC current into t once done | 0.5 uA | 0.81 uA (2 of 30 samples outside, both at ff_hot) | missed |
+| copier_residual (tt) | 60 nA | 23.6 nA | met |
+| copier_residual_corners | 60 nA | 5.6 nA at ss_cold, 86.2 nA at ff_hot | missed |
+| chain_offset_code0 and 16 (sigma) | 2 uA | 0.91 and 1.12 uA at tt, 0.69 and 0.85 uA at ff_hot, 1.31 and 1.60 uA at ss_cold | met |
+| chain_offset_code31 (sigma) | 2 uA | 1.43 uA at tt, 1.09 uA at ff_hot, 2.03 uA at ss_cold | missed |
+| chain_offset_systematic | ±1 uA | 0.50 uA at ss_cold | met |
+| follower_offset (sigma) | 4 mV | 2.11 mV | met |
+| factor_spread (sigma/mean) | 2% | 1.82% | met |
+| copier_phase_margin | 50 deg min | 88.2 deg | met |
+| frozen_noise, .noise estimate | 60 nA | 111.0 to 184.7 nA | missed |
+| copier_drain_level, vx while the copier tracks | 0.6 to 0.94 V | 0.74 to 0.79 V | met |
 | ramp_corner_error | 0.3% | 0.08% | met |
 | ramp_mismatch (sigma) | 0.2% | 0.090% | met |
 | comp_offset (sigma) | 0.45 mV | 0.368 mV | met |
 | comp_decision, comp_resolves | 50 ns, 1 | 22.0 ns, 1 | met |
 
-Each calibrate run of da386d3 took its sigma_f from its own .noise step, 165.1 to 200.7 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions of a sample (17 decisions over the 33 runs). The search found codes 11, 4 and 21 at tt, ss_cold and ff_hot and kept 11, 5 and 20, and in the samples it found 2 to 5 at ss_cold and 19 to 21 at ff_hot. No run showed a time reversal of the logic, and every step took its count of cycles.
+The chain offset rows over 10 samples draw low in this run: 30 samples at ss_cold with the same circuit read 2.49, 3.15 and 3.88 uA at codes 0, 16 and 31 (`signoff sim signoff/tokap.toml offset --corner ss_cold --samples 30` on 51314c9), so the rows at codes 0 and 16 are met by the draw rather than by a margin.
 
-signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.37 to 20.62 against 19.8 to 21.8). The drawn core measures 537.8 x 136.5 um. The spread before trim, at the middle code, ran from -5.3% to +20.0% over the corners and samples. The calibrate bench also prints the offset code, the class-A margin of the last stage (37.7% of its bias at ff_hot, 29.2% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (largest at the first trial: +45 nA at tt, +85 nA at ff_hot and -1.36 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0.1 to 6.1 mV) and t just before and after the ramp stops (0.956 V and 0.940 V at tt, with that run's draws). The model bench prints the model's trimmed error at the 99.73rd percentile with the C2 table (2.91% at tt, 2.74% at ss_cold, 2.67% at ff_hot, frozen noise included; 4.35% at ss_cold without the table, 195d734), the offset left once done (0.19 to 1.24 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and each line of the error budget in Ceq terms; the datasheet gives them with their sources. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, and the page "Block benches at the crossings" gives the block benches at the crossings of the specification's ranges, where every row that applies is met.
+Each calibrate run took its sigma_f from its own .noise step, 167.2 to 197.8 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions of a sample (14 decisions over the 33 runs). The search found codes 11, 3 and 21 at tt, ss_cold and ff_hot and kept 11, 4 and 20, and in the samples it found 0 to 4 at ss_cold and 17 to 22 at ff_hot. No run showed a time reversal of the logic, and every step took its count of cycles.
 
-Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of da386d3 took 14 minutes on 8 cores and 99 CPU minutes, which .ci/run prints at its end, and on d90edac, with the same figures, 14 minutes and 104 CPU minutes. Both are within the 150 CPU minutes that CI on a 2-core machine allows, and about at the aim of 100 (204 CPU minutes on 6049452). The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper.
+signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.56 to 20.66 against 19.8 to 21.8). The drawn core measures 537.8 x 140.3 um. The spread before trim, at the middle code, ran from -5.7% to +22.8% over the corners and samples. The calibrate bench also prints the offset code, the class-A margin of the last stage (37.2% of its bias at ff_hot, 29.1% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (largest at the first trial: -27 nA at tt, +33 nA at ff_hot and -1.41 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0 to 6.3 mV) and t just before and after the ramp stops (0.955 V and 0.940 V at tt, with that run's draws). The model bench prints the model's trimmed error at the 99.73rd percentile with the C2 table (3.08% at tt, 2.84% at ss_cold, 2.68% at ff_hot, frozen noise included; 4.48% at ss_cold without the table), the offset left once done (0.19 to 1.06 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and each line of the error budget in Ceq terms; the datasheet gives them with their sources. The model's mismatch sigmas are those of the runs that model/mismatch.toml names, which predate 51314c9. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, from the model runs and the sign-off that it names, and the page "Block benches at the crossings" gives the block benches at every crossing of the specification's ranges, where every row that applies is met.
+
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of da386d3 took 14 minutes on 8 cores and 99 CPU minutes, which .ci/run prints at its end, and on d90edac, with the same figures, 14 minutes and 104 CPU minutes. The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper.
 
 ## Commands
 
@@ -174,7 +181,7 @@ Run the tests, which build the logic, the generated netlists and the layout, run
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row of the specification that is not met or not built yet, with its reason.
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and rewrites the crossings page in doc/, `make flow` runs the stock flow on the logic alone into build/flow, and `make datasheet` redraws the datasheet's plots and the layout plot from the runs that `make test` leaves in build/signoff/tokap/spec (another run folder with `make datasheet RUNS=...`).
+Outside CI, `make crossings` runs each block's shortest bench at every crossing of the specification's ranges (84 simulations, about 25 minutes two at a time) and rewrites the crossings page in doc/, `make flow` runs the stock flow on the logic alone into build/flow, and `make datasheet` redraws the datasheet's plots and the layout plot from the runs that `make test` leaves in build/signoff/tokap/spec (another run folder with `make datasheet RUNS=...`).
 
 ## Layout of the repository
 

@@ -6,7 +6,7 @@ The circuit is SKY130 (sky130A) with 1.8 V devices only, for 1.71 to 1.89 V and 
 
 ## How it works
 
-The base capacitor C sits between the filter node t and the sense node a. A degenerated nfet_01v8 pair in unity-gain feedback holds a at vcm and returns the current of C through its sense output vo. Three cascaded, cascoded mirror stages of ratio 3 copy that current 27 times into vx, which is joined to t once calibration is done, so the node sees C (1 + 27) = 28 C. A 5-bit binary trim array in parallel with the last stage sets its ratio to 3 (0.78 + 0.44 code / 31), which spans about ±20% around the middle code. The chain's DC offset current is cancelled during calibration by a current copier (tokap_az) and afterwards by a 5-bit sign-and-magnitude current DAC (tokap_odac) whose code is found at the end of calibration.
+The base capacitor C sits between the filter node t and the sense node a. A degenerated nfet_01v8 pair in unity-gain feedback holds a at vcm and returns the current of C through its sense output vo. Its triode degeneration devices take their gates from a replica diode on the pair's midpoint, which keeps the pair's transconductance, and with it the series resistance and the loop's crossover, nearly independent of supply and temperature. Three cascaded, cascoded mirror stages of ratio 3 copy that current 27 times into vx, which is joined to t once calibration is done, so the node sees C (1 + 27) = 28 C. A 5-bit binary trim array in parallel with the last stage sets its ratio to 3 (0.78 + 0.44 code / 31), which spans about ±20% around the middle code. The chain's DC offset current is cancelled during calibration by a current copier (tokap_az) and afterwards by a 5-bit sign-and-magnitude current DAC (tokap_odac) whose code is found at the end of calibration.
 
 ## Pins
 
@@ -43,51 +43,54 @@ The whole search takes 2 synchroniser cycles, 8 start cycles, five trials of 72 
 
 ![Calibration at the typical corner](datasheet_calibration.png)
 
-The plot shows the typical corner's run of the calibrate bench in the clean-clone sign-off of da386d3 (extracted core, every other block on its schematic), with that run's frozen-noise draws: the five ramps from vrst, each steered away before t is judged, and done at 38.9 us after en. The search finds and keeps code 11, 422.0 pF at 10 kHz.
+The plot shows the typical corner's run of the calibrate bench in `signoff run signoff/tokap.toml` on a clean clone of 51314c9 (extracted core, every other block on its schematic), with that run's frozen-noise draws: the five ramps from vrst, each steered away before t is judged, and done at 38.9 us after en. The search finds and keeps code 11, 422.8 pF at 10 kHz.
 
 ## Electrical characteristics
 
-Every figure below comes from the clean-clone run of `bash .ci/run` on revision da386d3 (`signoff run signoff/tokap.toml`), with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. The calibrated figures include the noise that the copier freezes at each auto-zero, as an estimate: each run takes its rms from .noise in its own auto-zero state and injects one seeded draw a trial at vx. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout), except the histogram of the model's draws, which shows the error with the C2 table from `signoff sim signoff/tokap.toml model` at each corner on 195d734, as do the model's figures.
+Every figure below comes from `signoff run signoff/tokap.toml` on a clean clone of revision 51314c9, with tokap_cmul extracted from its layout and every other block on its schematic, unless the source column says that it comes from the model or from the logic. The calibrated figures include the noise that the copier freezes at each auto-zero, as an estimate: each run takes its rms from .noise in its own auto-zero state and injects one seeded draw a trial at vx. A range gives the least and greatest value over codes 0, 16 and 31 or over the three levels of t (0.5, 0.8 and 1.1 V) that the bench runs. Mismatch figures are over 10 samples at each corner. The plots on this page, the histogram of the model's draws among them, are drawn from the same run's benches by `make datasheet` (benches/datasheet_plots.py, and layout/plot_layout.py for the layout). The crossings rows give the worst of the four crossings of each process with -40 and 95 C and 1.71 and 1.89 V, with the passives of its corner.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Corner: process, supply, temperature, passives | | tt, 1.8 V, 27 C | ss, 1.71 V, -40 C, high | ff, 1.89 V, 95 C, low | |
-| Ceq error at 10 kHz after calibration, nominal | 4% | 0.47% | 0.96% | 0.94% | calibrate, whole circuit, frozen-noise estimate included |
-| Ceq error at 10 kHz after calibration, worst of 10 samples | 4% (stretch 2%) | 2.00% (1 over 2%) | 1.97% | 1.75% | calibrate, whole circuit, frozen-noise estimate included |
-| Ceq error before trim, middle code, over the samples | printed | +5.6 to +7.6% | +15.9 to +20.0% | -5.3 to -3.2% | calibrate |
+| Ceq error at 10 kHz after calibration, nominal | 4% | 0.67% | 0.44% | 1.01% | calibrate, whole circuit, frozen-noise estimate included |
+| Ceq error at 10 kHz after calibration, worst of 10 samples | 4% (stretch 2%) | 2.10% (1 over 2%) | 1.69% | 1.64% | calibrate, whole circuit, frozen-noise estimate included |
+| Ceq error before trim, middle code, over the samples | printed | +5.4 to +9.9% | +17.7 to +22.8% | -5.7 to -1.2% | calibrate |
 | Calibration time from en to done | 40 us | 38.90 us | 38.90 us | 38.90 us | calibrate |
-| Quiescent current once done | 250 uA at tt | 159.0 uA | | | calibrate |
+| Quiescent current once done | 250 uA at tt | 163.7 uA | | | calibrate |
 | Current of the calibration blocks once done | 1 uA | 0.10 uA | 0.08 uA | 0.24 uA | calibrate |
-| Noise density at vctrl, 1 MHz | 80 nV/rtHz (stretch 50) | 41.8 to 44.1 | 30.9 to 32.5 | 55.4 to 58.5 (stretch missed) | noise, .noise estimate |
-| Integrated noise at vctrl, 100 kHz to 10 MHz | 300 uV | 83.1 to 88.4 uV | 68.5 to 72.1 uV | 105.3 to 114.6 uV | noise, .noise estimate |
-| Parallel resistance at 100 Hz, least | 1.5 MOhm min | 2.84 MOhm | 1.54 MOhm | 3.19 MOhm | impedance |
-| Series resistance at 1 MHz, greatest | 1 kOhm | 752.5 Ohm | 623.2 Ohm | 901.2 Ohm | impedance |
-| Phase margin through the scaled output, codes 0 and 31 | 50 deg min | 59.5 deg | 63.5 deg | 54.1 deg | stability |
-| Phase margin at the sense output | 50 deg min | 97.9 deg | 98.0 deg | 97.9 deg | stability |
-| Model against transistors, Ceq at 10 kHz | 3% | 0.03 to 0.23% | 0.05 to 0.06% | 0.02 to 0.41% | model bench |
+| Noise density at vctrl, 1 MHz | 80 nV/rtHz (stretch 50) | 42.0 to 44.4 | 31.2 to 32.8 | 56.1 to 59.3 (stretch missed) | noise, .noise estimate |
+| Integrated noise at vctrl, 100 kHz to 10 MHz | 300 uV | 84.0 to 89.4 uV | 69.4 to 72.9 uV | 107.2 to 117.2 uV | noise, .noise estimate |
+| Parallel resistance at 100 Hz, least | 1.5 MOhm min | 3.17 MOhm | 1.96 MOhm | 3.04 MOhm | impedance |
+| Parallel resistance at 100 Hz, least over the crossings | 1.5 MOhm min | 1.82 MOhm (-40 C, 1.71 V) | 1.80 MOhm (95 C, 1.89 V) | 1.74 MOhm (-40 C, 1.71 V) | impedance |
+| Series resistance at 1 MHz, greatest | 1 kOhm | 757.1 Ohm | 613.6 Ohm | 928.9 Ohm | impedance |
+| Series resistance at 1 MHz, greatest over the crossings | 1 kOhm | 906.6 Ohm (95 C, 1.71 V) | 876.1 Ohm (95 C, 1.71 V) | 946.9 Ohm (95 C, 1.71 V) | impedance |
+| Phase margin through the scaled output, codes 0 and 31 | 50 deg min | 60.0 deg | 64.2 deg | 55.5 deg | stability |
+| Phase margin through the scaled output, least over the crossings | 50 deg min | 57.9 deg (-40 C, 1.89 V) | 56.9 deg (-40 C, 1.89 V) | 55.5 deg (95 C, 1.89 V) | stability |
+| Phase margin at the sense output | 50 deg min | 97.9 deg | 97.9 deg | 97.9 deg | stability |
+| Model against transistors, Ceq at 10 kHz | 3% | 0.02 to 0.25% | 0.04 to 0.08% | 0.02 to 0.41% | model bench |
 | Trimmed yield over 1,000 draws | 99% (stretch) | 100% | 100% | 100% | model |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus |
 | Routing and DRC violations of the logic | 0 | 0 | | | stock OpenROAD flow |
 | Setup and hold slack of the logic, slow corner (ss, 1.60 V, 100 C) | 0 ns min | 46.15 ns, 0.631 ns | | | stock OpenROAD flow, 5% derate |
 | Setup and hold slack of the logic, fast corner (ff, 1.95 V, -40 C) | 0 ns min | 48.79 ns, 0.160 ns | | | stock OpenROAD flow, 5% derate |
 
-ngspice's devices are silent in a transient, so the noise that the copier freezes at each auto-zero is added to the calibrated figures as an estimate. Each run's rms came from its own .noise step, 165 to 201 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions. Without the estimate and the C2 table (clean-clone run of 6049452) the worst samples read 1.40%, 2.48% and 2.41% at tt, ss_cold and ff_hot. The frozen noise itself stays over its own budget of 60 nA (109.1 to 189.0 nA at tt over the samples, aznoise on 195d734).
+ngspice's devices are silent in a transient, so the noise that the copier freezes at each auto-zero is added to the calibrated figures as an estimate. Each run's rms came from its own .noise step, 167 to 198 nA over the 33 runs, and its draws moved 0 to 2 of the five decisions. Without the estimate and the C2 table (clean-clone run of 6049452) the worst samples read 1.40%, 2.48% and 2.41% at tt, ss_cold and ff_hot. The frozen noise itself stays over its own budget of 60 nA (111.0 to 184.7 nA at tt over the samples, aznoise in the same run).
 
 ## Trimmed yield
 
-The trimmed yield comes from the model, not from transistors. The model bench takes the model's parameters from block simulations at each corner (`signoff sim` on 195d734, where the aznoise deck holds the whole circuit; its frozen noise replaces that of da386d3), runs the five trials of the search on the model's trim map for 1,000 seeded parts, and draws for each part its factor and capacitor mismatch, its ramp current mismatch, its comparator offset, and a fresh frozen-noise current and ramp noise in every trial, with the sigmas of model/mismatch.toml (mismatch runs of the offset, ramp, comp and aznoise benches). The copier's residual is applied at the worst corner's 142.1 nA against the ramp at every corner.
+The trimmed yield comes from the model, not from transistors. The model bench takes the model's parameters from block simulations at each corner, here in the same run of 51314c9, runs the five trials of the search on the model's trim map for 1,000 seeded parts, and draws for each part its factor and capacitor mismatch, its ramp current mismatch, its comparator offset, and a fresh frozen-noise current and ramp noise in every trial, with the sigmas of model/mismatch.toml (mismatch runs of the offset, ramp, comp and aznoise benches on the earlier revisions that the file names). The copier's residual is applied at the worst corner's 142.1 nA against the ramp at every corner.
 
 | Model figure (1,000 draws) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Parts within 4% after calibration, with the C2 table (without) | 100% (100%) | 100% (98.8%) | 100% (100%) |
-| Trimmed error, 99.73rd percentile of its magnitude, with the C2 table (without) | 2.91% (2.91%) | 2.74% (4.35%) | 2.67% (2.70%) |
-| Error before trim at the middle code | +3.9 to +9.3% | +13.3 to +23.0% | -6.7 to -2.4% |
-| Frozen noise used, rms a trial | 180.1 nA | 188.8 nA | 175.1 nA |
-| Across the MIM corner's spread (sigma 4%), 99.73rd percentile, with the C2 table (without) | 2.83% (2.95%) | 3.14% (3.57%) | 2.79% (2.95%) |
-| Offset left at t once done, 99.73rd percentile | 0.19 uA | 1.24 uA | 0.21 uA |
+| Parts within 4% after calibration, with the C2 table (without) | 100% (100%) | 100% (98.2%) | 100% (100%) |
+| Trimmed error, 99.73rd percentile of its magnitude, with the C2 table (without) | 3.08% (3.08%) | 2.84% (4.48%) | 2.68% (2.49%) |
+| Error before trim at the middle code | +4.1 to +9.6% | +14.8 to +24.6% | -6.7 to -2.3% |
+| Frozen noise used, rms a trial | 182.3 nA | 194.1 nA | 175.4 nA |
+| Across the MIM corner's spread (sigma 4%), 99.73rd percentile, with the C2 table (without) | 2.75% (3.06%) | 3.20% (3.28%) | 2.71% (2.97%) |
+| Offset left at t once done, 99.73rd percentile | 0.19 uA | 1.06 uA | 0.21 uA |
 | Parts within 0.5 uA once done | 100% | 99.5% | 100% |
 
-Without the C2 table the errors at ss_cold sit near -2.2% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 12 of 1,000 parts. tokap_cal moves the code found by one code outside codes 7 to 17, which takes the mean at ss_cold to -0.55% and every part within 4%. The page "Correction of C2 from the code found" gives the table and its figures. In the transistor runs of da386d3 the search found code 4 at ss_cold and 21 at ff_hot and kept 5 and 20, and the nominal errors read 0.96% and 0.94%. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
+Without the C2 table the errors at ss_cold sit near -2.1% on average, from C2 at the high cap corner, the copier's residual and the output conductance, and the frozen noise spreads them past 4% in 18 of 1,000 parts. tokap_cal moves the code found by one code outside codes 7 to 17, which takes the mean at ss_cold to -0.49% and every part within 4%. The page "Correction of C2 from the code found" gives the table and its figures. In the transistor runs of 51314c9 the search found code 3 at ss_cold and 21 at ff_hot and kept 4 and 20, and the nominal errors read 0.44% and 1.01%. The offset left once done exceeds 0.5 uA only in parts whose offset lies beyond tokap_odac's range (10.07 uA sinking at ss_cold).
 
 ![Trimmed error over the model's draws](datasheet_trimmed_error.png)
 
@@ -97,13 +100,13 @@ Ceq at 10 kHz, with t at 0.8 V, on the extracted core, from the impedance bench'
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 349.4 pF | 387.7 pF | 312.2 pF |
-| 16 | 446.7 pF | 495.7 pF | 399.1 pF |
-| 31 | 539.7 pF | 597.0 pF | 483.6 pF |
+| 0 | 350.1 pF | 392.7 pF | 312.5 pF |
+| 16 | 447.6 pF | 502.1 pF | 399.5 pF |
+| 31 | 540.9 pF | 605.1 pF | 484.1 pF |
 
-Calibration picks the code that brings Ceq to 420 pF at its own corner and temperature: 11 at tt, 4 at ss_cold and 20 at ff_hot in the nominal runs. The code is not retrimmed when the temperature moves afterwards. Below about 100 Hz the output conductance takes over (Rp of 1.5 MOhm or more), and above about 1 MHz the series resistance (under 1 kOhm) and then the chain's own poles, where C2 already dominates the filter. The model's series resistance, with the chain's lag taken as one pole from its phase at 1 MHz, reads 3 to 5% below the transistors' (859 against 900 Ohm at ff_hot, code 0). The impedance plot shows the multiplied capacitor alone at t, without R and C2, at t = 0.8 V. The figures are judged at t = 0.5, 0.8 and 1.1 V only, so keep the filter within that span.
+Calibration picks the code that brings Ceq to 420 pF at its own corner and temperature: 11 at tt, 4 at ss_cold and 20 at ff_hot in the nominal runs. The code is not retrimmed when the temperature moves afterwards. Below about 100 Hz the output conductance takes over (Rp of 1.5 MOhm or more), and above about 1 MHz the series resistance (under 1 kOhm) and then the chain's own poles, where C2 already dominates the filter. The model's series resistance, with the chain's lag taken as one pole from its phase at 1 MHz, reads 4 to 5% below the transistors' (882 against 928 Ohm at ff_hot, code 0). The impedance plot shows the multiplied capacitor alone at t, without R and C2, at t = 0.8 V. The figures are judged at t = 0.5, 0.8 and 1.1 V only, so keep the filter within that span.
 
-The noise plot shows the density at vctrl with calibration idle and the filter's DC level held at 0.8 V, at codes 0, 16 and 31. At 1 MHz the fast and hot corner is the noisiest, at 58.5 nV/rtHz, above the 50 nV/rtHz stretch goal.
+The noise plot shows the density at vctrl with calibration idle and the filter's DC level held at 0.8 V, at codes 0, 16 and 31. At 1 MHz the fast and hot corner is the noisiest, at 59.3 nV/rtHz, above the 50 nV/rtHz stretch goal.
 
 ![Impedance at t at codes 0, 16 and 31](datasheet_impedance.png)
 
@@ -111,7 +114,7 @@ The noise plot shows the density at vctrl with calibration idle and the filter's
 
 ## Area
 
-The drawn core, tokap_cmul with its 15 pF base capacitor and the 10 pF Cc, takes 537.8 x 136.5 um, 0.073 mm2, against about 0.21 mm2 for a plain 420 pF MIM at about 2 fF/um2. C2 (40 pF) is needed by both. tokap_trim, tokap_az, tokap_odac, tokap_bias, tokap_ramp, both comparators and the logic (277 standard cells in 3,057 um2 after the stock flow) are not drawn yet. The plan's floor plan puts the core under 0.02 mm2, with the transistors under the capacitors, and that is not reached yet.
+The drawn core, tokap_cmul with its 15 pF base capacitor and the 10 pF Cc, takes 537.8 x 140.3 um, 0.075 mm2, against about 0.21 mm2 for a plain 420 pF MIM at about 2 fF/um2. C2 (40 pF) is needed by both. tokap_trim, tokap_az, tokap_odac, tokap_bias, tokap_ramp, both comparators and the logic (277 standard cells in 3,057 um2 after the stock flow) are not drawn yet. The plan's floor plan puts the core under 0.02 mm2, with the transistors under the capacitors, and that is not reached yet.
 
 ![tokap_cmul layout](tokap_cmul_layout.png)
 
@@ -129,4 +132,4 @@ The multiplier's sense node a and the mirror gates are high-impedance nodes: rou
 
 ## Open items
 
-The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx (up to 4.64 uA sigma at ss_cold against 2 uA), the copier's residual (101.0 to 147.2 nA against 60 nA), the noise frozen by the copier (109.1 to 189.0 nA against 60 nA), and the DC current into t once done (0.61 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.
+The following rows of the design's own budgets are missed and stay on the sign-off's pending list, each with its figure and reason: the chain's random offset at vx at code 31 (2.03 uA sigma at ss_cold over 10 samples against 2 uA, and 3.88 uA over 30), the copier's residual at the corners (86.2 nA at ff_hot against 60 nA), the noise frozen by the copier (111.0 to 184.7 nA against 60 nA), and the DC current into t once done (0.81 uA worst of 30 samples against 0.5 uA). The floating realization for a differential loop filter is not built.

@@ -39,6 +39,10 @@ The gain at ff_hot is not robust. With five other seeds (`python3 rtl/tokap_cal_
 
 No transistor run has confirmed the table yet. In a whole-circuit run you can read the code found from the analog side: bits 4 to 1 are the trim pins during the fifth trial (trim0 is high there as the trial bit), and bit 0 is the comparator's output (cmp) at the clock edge that ends the fifth strobe. The code kept appears on the trim pins from that edge on.
 
+## Parameters of 51314c9
+
+With the core's Msd and pcas bias of 51314c9, k at ss_cold rose by 1.4% and the corners' own tables moved. `python3 rtl/tokap_cal_table.py --runs FOLDER --check` on that revision's model runs derives a common table whose last raised code is 5, where the logic holds 6. On the same 1,000 draws the two tables give the same trimmed errors (3.08%, 2.84% and 2.68% at the 99.73rd percentile at tt, ss_cold and ff_hot), since no part at those corners finds code 6, so the logic and tests/cases/model_runs keep the table above.
+
 ## Regenerating the table
 
 The two edges in tokap_cal and the case items in its testbench are written by rtl/tokap_cal_table.py. After the model's parameters change, run `python3 rtl/tokap_cal_table.py --runs FOLDER`, where FOLDER holds the model bench's run of each corner (by default build/signoff/tokap/spec/model). The script prints each corner's table, the common one and its judgement at each corner, and rewrites both files. `--check` only compares. The logic can hold only a table that runs from +1 through 0 to -1, and the script stops on any other. Copy the three model_params.json files into tests/cases/model_runs as well, because the tests check the logic's table against the one derived from them.
