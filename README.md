@@ -165,7 +165,7 @@ Each calibrate run took its sigma_f from its own .noise step, 167.2 to 197.8 nA 
 
 signoff/tokap_cmul.toml passes DRC in Magic and in the kit's KLayout deck, LVS and extraction, and its row core_gain (the mirror chain's current gain from vo to vx with the trim absent, 20.56 to 20.66 against 19.8 to 21.8). The drawn core measures 537.8 x 140.3 um. The spread before trim, at the middle code, ran from -5.7% to +22.8% over the corners and samples. The calibrate bench also prints the offset code, the class-A margin of the last stage (37.2% of its bias at ff_hot, 29.1% in the worst sample), the residual offset after auto-zero, a's release current at the copier's sample (largest at the first trial: -27 nA at tt, +33 nA at ff_hot and -1.41 uA at ss_cold, against the 30 nA that the architecture budgets), vcm's droop (0 to 6.3 mV) and t just before and after the ramp stops (0.955 V and 0.940 V at tt, with that run's draws). The model bench prints the model's trimmed error at the 99.73rd percentile with the C2 table (3.08% at tt, 2.84% at ss_cold, 2.68% at ff_hot, frozen noise included; 4.48% at ss_cold without the table), the offset left once done (0.19 to 1.06 uA at the 99.73rd percentile, 99.5% of parts within 0.5 uA at ss_cold) and each line of the error budget in Ceq terms; the datasheet gives them with their sources. The model's mismatch sigmas are those of the runs that model/mismatch.toml names, which predate 51314c9. The page "Error budget of the trimmed capacitance" in doc/ sets each line of the error budget against its figure, from the model runs and the sign-off that it names, and the page "Block benches at the crossings" gives the block benches at every crossing of the specification's ranges, where every row that applies is met.
 
-Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of da386d3 took 14 minutes on 8 cores and 99 CPU minutes, which .ci/run prints at its end, and on d90edac, with the same figures, 14 minutes and 104 CPU minutes. The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper.
+Every row that is missed or not built stands in signoff/pending with its reason. `bash .ci/run` on a clean clone of 90079f1 passed in 37 minutes on 8 cores and took 244 CPU minutes, which .ci/run prints at its end. That is over the 150 CPU minutes that CI on a 2-core machine allows, and it stands on the pending list as ci_time. The same calibrate run at tt takes about 2.7 times the CPU time on this machine that it took when the clean-clone run of da386d3 measured 99 CPU minutes, and the changes of 51314c9 and the crossing rows add about 20 CPU minutes. The design note "Run time of the calibrate bench" gives how the calibrate runs were made cheaper so far.
 
 ## Commands
 
