@@ -42,8 +42,8 @@ xmn3 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.
 * pcas, out of a weak diode at a copy of the core's class-A current
 * The core's loads carry a tail's current less a bias reset's, which runs 50% higher at
 * -40 C than at 95 C, and the last stage's units need their Vdsat to grow with it. A
-* tail-like sink and a reset-like source, each three quarters of the core's, feed the
-* diode their difference, so pcas falls as the units' current rises and leaves them
+* tail-like sink and a reset-like source, at 0.735 of a 6.5 uA tail and of a bias reset,
+* feed the diode their difference, so pcas falls as the units' current rises and leaves them
 * saturated with t at 1.1 V and vdd at 1.71 V at either end of the temperature range.
 xmn4 pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=3.16 l=4 ad=0.916 as=0.916 pd=6.9 ps=6.9
 xmp4r pcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.7 l=6 ad=2.813 as=2.813 pd=19.98 ps=19.98

@@ -2,7 +2,7 @@
 
 Tokap is a self-calibrating multiplied capacitor for the type-II loop filter of a SKY130 clock-synthesis PLL. It presents 420 pF from a 15 pF cap_mim_m3_1 base capacitor through a current-mode multiplier with exponential current scaling (factor 1 + k1 k2 k3 = 28), and a successive-approximation search trims it at power-up. The filter around it is the usual one: the multiplied capacitor C1 in series with a 4 kOhm res_high_po, both shunted by a 40 pF MIM C2, with the zero at 95 kHz and the pole at 1.09 MHz. You use it where a plain 420 pF MIM array would take most of a lane's analog area.
 
-The multiplier senses the current of the base capacitor with a degenerated nfet_01v8 pair in unity-gain feedback (the sense output vo, joined to the capacitor's lower plate a) and copies it 27 times through three cascaded, cascoded mirror stages of ratio 3 into the filter node t. The triode Msd devices take their gates from a replica diode on the pair's midpoint, so the pair's transconductance, and with it the series resistance and the scaled loop's crossover, follows neither the supply nor much of the temperature. Long pfet sources at the pair's drains take most of the tail current, so the loads, the sense output and the first stage carry only 1.7 uA and the chain's offset current stays small. A 5-bit binary trim array in parallel with the last stage sets k3, and the map is centred on the codes that the corners need. A current copier cancels the chain's offset during every trial, and a 5-bit sign-and-magnitude current DAC (tokap_odac), set by a search of its own after the last trial, keeps it cancelled once calibration is done.
+The multiplier senses the current of the base capacitor with a degenerated nfet_01v8 pair in unity-gain feedback (the sense output vo, joined to the capacitor's lower plate a) and copies it 27 times through three cascaded, cascoded mirror stages of ratio 3 into the filter node t. The triode Msd devices take their gates from a replica diode on the pair's midpoint, so the pair's transconductance, and with it the series resistance and the scaled loop's crossover, no longer follows the supply and falls by about a quarter from -40 to 95 C, against 40% with the gates at vdd. Long pfet sources at the pair's drains take most of the tail current, so the loads, the sense output and the first stage carry only 1.7 uA and the chain's offset current stays small. A 5-bit binary trim array in parallel with the last stage sets k3, and the map is centred on the codes that the corners need. A current copier cancels the chain's offset during every trial, and a 5-bit sign-and-magnitude current DAC (tokap_odac), set by a search of its own after the last trial, keeps it cancelled once calibration is done.
 
 A Python model of the multiplier and its calibration, whose parameters come from block simulations at each corner, gives the trimmed yield over 1,000 parts, and the calibration logic goes through the kit's stock OpenROAD flow. The datasheet, [doc/datasheet.md](doc/datasheet.md), is the user guide for integrating Tokap.
 

@@ -6,7 +6,7 @@ The circuit is SKY130 (sky130A) with 1.8 V devices only, for 1.71 to 1.89 V and 
 
 ## How it works
 
-The base capacitor C sits between the filter node t and the sense node a. A degenerated nfet_01v8 pair in unity-gain feedback holds a at vcm and returns the current of C through its sense output vo. Its triode degeneration devices take their gates from a replica diode on the pair's midpoint, which keeps the pair's transconductance, and with it the series resistance and the loop's crossover, nearly independent of supply and temperature. Three cascaded, cascoded mirror stages of ratio 3 copy that current 27 times into vx, which is joined to t once calibration is done, so the node sees C (1 + 27) = 28 C. A 5-bit binary trim array in parallel with the last stage sets its ratio to 3 (0.78 + 0.44 code / 31), which spans about ±20% around the middle code. The chain's DC offset current is cancelled during calibration by a current copier (tokap_az) and afterwards by a 5-bit sign-and-magnitude current DAC (tokap_odac) whose code is found at the end of calibration.
+The base capacitor C sits between the filter node t and the sense node a. A degenerated nfet_01v8 pair in unity-gain feedback holds a at vcm and returns the current of C through its sense output vo. Its triode degeneration devices take their gates from a replica diode on the pair's midpoint, so the pair's transconductance, and with it the series resistance and the loop's crossover, does not follow the supply and falls by about a quarter from -40 to 95 C. Three cascaded, cascoded mirror stages of ratio 3 copy that current 27 times into vx, which is joined to t once calibration is done, so the node sees C (1 + 27) = 28 C. A 5-bit binary trim array in parallel with the last stage sets its ratio to 3 (0.78 + 0.44 code / 31), which spans about ±20% around the middle code. The chain's DC offset current is cancelled during calibration by a current copier (tokap_az) and afterwards by a 5-bit sign-and-magnitude current DAC (tokap_odac) whose code is found at the end of calibration.
 
 ## Pins
 

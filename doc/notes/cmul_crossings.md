@@ -10,13 +10,13 @@ The locked corners pair fast transistors with heat and slow ones with cold, so t
 
 ## Cause
 
-The first two follow the pair's transconductance gmo. The series resistance is about 1/((1 + k) gmo) and the scaled loop crosses over near k gmo over the capacitance at t. The pair runs in weak inversion, where gm falls as it heats (144 to 100 uS from -40 to 95 C), and the triode Msd devices had their gates at vdd, so their resistance rose as the mobility fell (6 to 17 kOhm between the sources over the crossings) and fell with the supply. gmo therefore fell by 40% from cold to hot and rose by 6% more from 1.71 to 1.89 V. The crossover at code 31 ran from 7.2 MHz at ff_hot to 14.5 MHz at ff, -40 C, 1.89 V, past the zero of Cc and into the poles of d1 and g3p.
+The first two follow the pair's transconductance gmo. The series resistance is about 1/((1 + k) gmo) and the scaled loop crosses over near k gmo over the capacitance at t. The pair runs in weak inversion, where gm falls as it heats (144 to 100 uS from -40 to 95 C), and the triode Msd devices had their gates at vdd, so their resistance rose as the mobility fell (6 to 17 kOhm between the sources over the crossings) and fell with the supply. gmo therefore fell by 40% from cold to hot and rose by 6% more from 1.71 to 1.89 V. The crossover at code 31 ran from 7.2 MHz at ff_hot to 14.5 MHz at ff, -40 C, 1.89 V, past the zero of Cc and into the poles of d1 and g3p. The gm, Msd resistance and gmo figures in this note are operating-point estimates of the schematic at the crossings, with gmo taken as 1/(1/gm + Rsd/2), from an op deck that is not kept in the repository. The crossover frequencies are the stability bench's own.
 
 The parallel resistance follows the last stage's p units. pcas came from a weak diode at a fixed 2.5 uA, while the core's class-A current, the difference of a tail and a bias reset, runs 50% higher at -40 C than at 95 C. The units' Vdsat grows with it, and at ff, -40 C they kept 0.21 V against 0.21 V of Vdsat with t at 1.1 V, where the p cascode had 0.40 V across it.
 
 ## Attempts
 
-Each attempt was run on the extracted core at all twelve crossings with the command above.
+Each attempt was a variant netlist on a copy of the project, run on the extracted core at all twelve crossings with the command above.
 
 1. **Msd gates from a replica diode.** A regular-Vt diode (0.5/6 um) at 1 uA from pbias sits on the pair's midpoint sm, and Msd (2.3/1 um) takes its gate, so the overdrive is the replica's and no longer the supply's. The tails carry the extra 0.5 uA each. gmo no longer moved with vdd but still fell by 31% from cold to hot, and the rows read 52.5 deg at ff, -40 C, 1.89 V and 974.7 Ohm at ff, 95 C, 1.71 V, each with under 3% of margin.
 2. **An lvt replica (kept).** With the replica at 0.42/8 um lvt and Msd at 2.6/1 um, the replica's Vgs less the Msd threshold grows faster with heat than the square-root law, and Msd loses resistance as the pair loses gm. gmo falls by about a quarter from cold to hot, and the worst crossings read 54.3 deg (ff_hot itself) and 944.4 Ohm (ff, 95 C, 1.71 V), and 55.5 deg and 946.9 Ohm with the pcas of attempt 5.
